@@ -1,0 +1,59 @@
+#------------------------------------------------------------
+# Makefile   Build, simulate and sign off Wilvane
+#------------------------------------------------------------
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES     := wv_pump wv_drvp wv_ls wv_drvn wv_bulk wv_cfly wv_cout
+NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
+SEQ        := build/seq/wv_seq.spice build/seq/wv_seq_run.ic
+MODELS     := build/models/wv_pw2dn.spice
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER     ?= tt
+export TMPDIR := /tmp
+
+.PHONY: all netlist seq models sim test clean
+
+all: netlist seq models
+
+# leaf netlists, one xschem at a time
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# well diode without series resistance
+models: $(MODELS)
+
+build/models/wv_pw2dn.spice: scripts/pw2dn_rs0.py
+	python3 scripts/pw2dn_rs0.py $@
+
+# sequencer as kit cells
+seq: $(SEQ)
+
+build/seq/wv_seq.json: rtl/wv_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	yosys -q -c scripts/synth_seq.tcl -l build/seq/synth.log
+
+build/seq/wv_seq.spice: build/seq/wv_seq.json scripts/seq2spice.py
+	python3 scripts/seq2spice.py build/seq/wv_seq.json build/seq
+
+build/seq/wv_seq_run.ic: build/seq/wv_seq.spice scripts/seq_run_ic.py
+	python3 scripts/seq_run_ic.py build/seq xdut.xseq
+
+# main job: the start-up bench at one corner
+sim: all
+	signoff sim signoff/wilvane.toml startup --corner $(CORNER)
+
+# everything from source, then the whole sign-off of each configuration
+test: all
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+*------------------------------------------------------------
+* startup.sp   Start-up from zero into the full load
+*------------------------------------------------------------
+.include ../netlist/wilvane.spice
+.include load.inc
+
+* supply, 1 ohm and 10 nF
+vsup   vsrc  0     {vdd}
+rsup   vsrc  vdd   1
+cdec   vdd   0     10n
+
+* clock and reset, 2 ns edges through 1 kohm
+vclk   clk_s 0     pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk   clk_s clk   1k
+vrst   rst_s 0     pwl(0 0 5u 0 5.002u {vdd})
+rrst   rst_s rst_n 1k
+
+xdut   vdd 0 clk rst_n ready vout  wilvane
+xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
+
+* only VDD starts charged, every other node at 0 V
+.ic v(vdd)={vdd} v(vsrc)={vdd}
+
+* Tight charge and relative tolerances: with the defaults the kit
+* flip-flops of the sequencer can latch the wrong level on a clock edge.
+.option reltol=3e-4 chgtol=1e-16
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(vsrc) v(xdut.vneg) v(xdut.cfm) v(xdut.weak) v(rst_n)
+tran 2n 300u 0 10n uic
+let vhalf = vecmax(v(vsrc)) / 2
+
+* final value and settling
+meas tran vfinal avg v(vout) from=290u to=300u
+meas tran vmax max v(vout)
+let v90 = 0.9 * vfinal
+meas tran t_rst when v(rst_n)=$&vhalf rise=1
+meas tran t_90 when v(vout)=$&v90 fall=last
+let t90_us = (t_90 - t_rst) * 1e6
+
+* CFM below VNEG
+let cfm_drop = v(xdut.vneg) - v(xdut.cfm)
+meas tran cfm_drop_v max cfm_drop
+
+* VNEG slew after WEAK in V/us, sampled once a period before the rising clock edge
+meas tran t_weak when v(xdut.weak)=$&vhalf rise=1
+let n_first = ceil(t_weak * 1e6)
+let slew = 0
+let k = n_first
+while k < 299
+  let ta = (k + 0.49) * 1e-6
+  let tb = (k + 1.49) * 1e-6
+  meas tran va find v(xdut.vneg) at=$&ta
+  meas tran vb find v(xdut.vneg) at=$&tb
+  let step = abs(vb - va)
+  if step > slew
+    let slew = step
+  end
+  let k = k + 1
+end
+let vneg_slew_vus = slew
+
+meas tran t_ready when v(ready)=$&vhalf rise=1
+let t_ready_us = (t_ready - t_rst) * 1e6
+meas tran ready_end find v(ready) at=300u
+
+echo "vfinal = $&vfinal"
+echo "vmax = $&vmax"
+echo "t90_us = $&t90_us"
+echo "cfm_drop_v = $&cfm_drop_v"
+echo "vneg_slew_vus = $&vneg_slew_vus"
+echo "t_ready_us = $&t_ready_us"
+echo "ready_end = $&ready_end"
+.endc
+.end

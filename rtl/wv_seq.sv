@@ -1,0 +1,90 @@
+// ============================================================================
+// wv_seq.sv   Start-up sequencer of the back-bias generator
+// ============================================================================
+
+module wv_seq (
+    input  logic CLK,
+    input  logic RST_N,
+    output logic PUMP_EN,
+    output logic HOLD,
+    output logic WEAK,
+    output logic STRONG,
+    output logic READY
+);
+
+    // State codes
+    // Gray sequence, so one state bit changes on each step and the output
+    // decode below cannot glitch on a clocked transition.
+    localparam logic [2:0] ST_RESET  = 3'b000;
+    localparam logic [2:0] ST_CHARGE = 3'b001;
+    localparam logic [2:0] ST_GAP    = 3'b011;
+    localparam logic [2:0] ST_WEAK   = 3'b010;
+    localparam logic [2:0] ST_RUN    = 3'b110;
+
+    localparam logic [4:0] COUNT_LAST = 5'd15;
+
+    (* fsm_encoding = "none" *) logic [2:0] state;
+    logic [2:0] state_next;
+    logic [4:0] count;
+    logic [1:0] release_sync;
+    logic       released;
+    logic       count_enable;
+    logic       count_done;
+
+    // Reset release synchroniser
+    // RST_N itself is the first stage's D input. While RST_N is low the stage
+    // is held in reset anyway, so no tie cell is needed.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], RST_N};
+    end
+
+    assign released = release_sync[1];
+
+    // Cycle counter
+    // The count is never cleared. CHARGE runs it from 0 to 15 and leaves 16,
+    // GAP holds it, and WEAK runs 16 to 31 and wraps through 0 to 15, so both
+    // phases end on the same terminal count after 16 and 32 cycles.
+    assign count_enable = (state == ST_CHARGE) || (state == ST_WEAK);
+    assign count_done   = (count == COUNT_LAST);
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            count <= '0;
+        else if (count_enable)
+            count <= count + 5'd1;
+    end
+
+    // Next state
+    always_comb begin
+        case (state)
+            ST_RESET:  state_next = released   ? ST_CHARGE : ST_RESET;
+            ST_CHARGE: state_next = count_done ? ST_GAP    : ST_CHARGE;
+            ST_GAP:    state_next = ST_WEAK;
+            ST_WEAK:   state_next = count_done ? ST_RUN    : ST_WEAK;
+            ST_RUN:    state_next = ST_RUN;
+            default:   state_next = ST_RESET;
+        endcase
+    end
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            state <= ST_RESET;
+        else
+            state <= state_next;
+    end
+
+    // Output decode
+    // HOLD and WEAK take RST_N directly. HOLD is then asserted from the start
+    // of reset without a clock, and WEAK cannot pulse while bits 1 and 0 fall
+    // together on a reset out of GAP. STRONG also needs bit 1, so HOLD and a
+    // bulk switch are never on together, even in an unused state code.
+    assign PUMP_EN = state[0] || state[1];
+    assign HOLD    = !RST_N || !state[1];
+    assign WEAK    = RST_N && state[1] && !state[0];
+    assign STRONG  = state[2] && state[1];
+    assign READY   = STRONG;
+
+endmodule
