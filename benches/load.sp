@@ -60,7 +60,7 @@ let vddv = vecmax(v(vsrc))
 let tail10 = (periods - 10) * 1u
 let tail2 = (periods - 2) * 1u
 let tend = periods * 1u
-meas tran vout avg v(vout) from=$&tail10 to=$&tend
+meas tran vout_mean avg v(vout) from=$&tail10 to=$&tend
 meas tran vhi max v(vout) from=$&tail2 to=$&tend
 meas tran vlo min v(vout) from=$&tail2 to=$&tend
 let ripple_mv = (vhi - vlo) * 1000
@@ -78,7 +78,7 @@ meas tran ready_min min v(ready) from=0.1u to=$&tend
 if ready_min < 0.9 * vddv
   echo "error: READY fell during the run"
 else
-  echo "vout = $&vout"
+  echo "vout = $&vout_mean"
   echo "ripple_mv = $&ripple_mv"
   echo "eff_pct = $&eff_pct"
 end

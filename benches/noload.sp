@@ -59,8 +59,8 @@ let vddv = vecmax(v(vsrc))
 * means over the last ten periods
 let tail10 = (periods - 10) * 1u
 let tend = periods * 1u
-meas tran vout avg v(vout) from=$&tail10 to=$&tend
-let ratio = -vout / vddv
+meas tran vout_mean avg v(vout) from=$&tail10 to=$&tend
+let ratio = -vout_mean / vddv
 meas tran iin avg i(vsup) from=$&tail10 to=$&tend
 let idd_ua = -iin * 1e6
 meas tran ready_min min v(ready) from=0.1u to=$&tend
@@ -71,7 +71,7 @@ else
   echo "ratio = $&ratio"
   echo "idd_ua = $&idd_ua"
 end
-echo "vout_noload = $&vout"
+echo "vout_noload = $&vout_mean"
 echo "ready_min = $&ready_min"
 echo "drift_mv = $&drift_mv"
 .endc

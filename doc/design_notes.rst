@@ -28,3 +28,46 @@ resistance is 900e-12 ohm divided by the area in um2, so a well-sized diode gets
 The build now writes wv_pw2dn from the installed kit with rs set to 0 and every other
 parameter unchanged (scripts/pw2dn_rs0.py), and the load and the p-well junction estimates
 use it. The same 1 uA run then gives 13.9 mV at tt, as 720 pF predicts.
+
+3 Sequencer flip-flops and ngspice tolerances
+---------------------------------------------
+
+With ngspice's default tolerances the kit flip-flops of the sequencer latched the wrong level
+on some clock edges. In the load bench at tt every state flip-flop fell to 0 on the eighth
+falling clock edge, so READY dropped and hold emptied the well. In the sequencer's own
+start-up run the sequence stuck in RESET or CHARGE, or reached RUN two cycles early,
+depending on the time step. The kit cell netlists carry no junction areas, so their inner
+nodes have almost no capacitance, and a large step after a clock breakpoint can converge to
+the other latch state. Every whole-circuit bench now sets reltol = 3e-4 and chgtol = 1e-16.
+With these the sequencer-only start-up reached RUN at 56.5 us at tt, ss_cold and ff_hot,
+with the benches' own step settings. The cost is about four times the CPU time of the
+defaults.
+
+4 Measure named like a node
+---------------------------
+
+The first load bench reported a ripple of exactly 0. The average output had been stored by
+a measure named vout, and ngspice then read v(vout) in the later max and min measures as
+that scalar. Measure results are now named apart from every node (vout_mean).
+
+5 Thin-oxide leakage at ff_hot
+------------------------------
+
+At ff and 105 C an input inverter of the shifter at L = 0.15 um leaked 116 nA, and the
+positive driver 650 nA, most of the no-load budget. Their devices now use L = 0.5 um in the
+shifter and L = 0.25 to 0.35 um in the positive driver, which brings each block to the
+nanoampere level.
+
+6 Shifter pull-up against the latch
+-----------------------------------
+
+At ss_cold with VNEG at -1.6 V the latch NMOS of the shifter has about 3.2 V of gate drive
+against 1.62 V on the thick PMOS pull-up. With a 3 um pull-up the delay was 5.4 ns. The
+pull-up is now 5 um against a 0.42/2 um latch device, which gives 2.4 ns there and 4.95 ns
+at the worst case (ss_cold, VNEG at 0 V), against the 8 ns budget.
+
+7 Node names that differ only in case
+-------------------------------------
+
+A NAND gate's inner node na was shorted to its output NA, since ngspice folds case. Inner
+nodes carry a suffix (na_s).

@@ -10,7 +10,7 @@ Wilvane Design Review
 ----------
 
 The plan was reviewed against the specification before design work, by working concrete
-cases through it by hand. A second reading of the plan added cases S1 and S2. Each finding
+cases through it by hand. A second reading of the plan added R8 and R9. Each finding
 is listed below with its failing case, severity, fix and the test or run that covers it.
 
 .. list-table::
@@ -28,7 +28,7 @@ is listed below with its failing case, severity, fix and the test or run that co
        diode lifts VOUT with it to +1.6 V or more, before any gate can conduct.
      - The VDD net and its 10 nF start at the supply by initial condition, every other node
        at 0 V. RST_N asserts hold through gates alone.
-     - startup bench, startup.vmax at every corner. The supply ramp is case S1.
+     - startup bench, startup.vmax at every corner. The supply ramp is R8.
    * - R2
      - major
      - Join at ss_cold with 40 uA: closing a 100 ohm strong device at once steps VNEG by
@@ -72,14 +72,14 @@ is listed below with its failing case, severity, fix and the test or run that co
      - Corners run side by side, the largest step is set (10 ns), faults aim at short
        benches.
      - CI wall time in the README.
-   * - S1
+   * - R8
      - major
      - Supply ramp from 0 V in 10 us with RST_N low: hold cannot conduct below about 1 V of
        supply, so the well diode carries VOUT up with VDD.
      - Not fixed. The fix (feeding the wells' deep n-well through its own pin and a slow
        PMOS switch) changes the pins and needs its own review.
      - ramp bench, ramp.vmax at every corner, listed as unmet in signoff/pending.
-   * - S2
+   * - R9
      - major
      - The start-up sink vanishes at 0 V, so startup.vmax passes even with no working hold
        device.
