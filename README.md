@@ -9,14 +9,20 @@ rises over several microseconds. A sequencer of sky130_fd_sc_hd cells times the 
 the pump clock.
 
 ```
-            VDD                                              VDD (deep n-well)
-             |                                                  |
-CLK ──┬──► wv_drvp ──► G1N, G2 ──────────────► S1, S2 ┐         |
-      │        └─ PA, PB ─► wv_ls x2 ─► wv_drvn ─► S3, S4 ┤ wv_pump   CFP ═╪═ CFM  wv_cfly 200 pF
-      │                                                    └──► VNEG ══ wv_cout 300 pF
-      └──► wv_seq ── PUMP_EN                                      │
-RST_N ───►   │   └─ HOLD, WEAK, STRONG ─► wv_ls x3 ─► wv_bulk ───┴──► VOUT (wells)
-             └─ READY                                   │ hold to GND
+                 +---------+  G1N, G2                 +---------+      CFP +---------+
+CLK --+--------->| wv_drvp |------------------------->|         |----------| wv_cfly |
+      |     +--->|         |  PA, PB  +-------+ +---->| wv_pump |      CFM |  200 pF |
+      |     |    +---------+--------->| wv_ls |-+     |         |----------|         |
+      |     |                         |  x2   | |     +---------+          +---------+
+      |     |                         +-------+ |  +---------+  |  VNEG    +---------+
+      |     |                                   +->| wv_drvn |  +----+----| wv_cout |
+      |     |                                      +---------+       |    |  300 pF |
+      |     | PUMP_EN                                                |    +---------+
+      v     |                                                        |
+   +--------+     HOLD, WEAK, STRONG  +-------+    +---------+       |
+   | wv_seq |------------------------>| wv_ls |--->| wv_bulk |-------+
+   +--------+                         |  x3   |    |         |-----------> VOUT (wells)
+RST_N -->|  |---> READY               +-------+    +---------+
 ```
 
 ## 1 Results
