@@ -9,8 +9,8 @@ Wilvane Design Review
 1 Findings
 ----------
 
-The plan was reviewed against the specification before design work, by working concrete
-cases through it by hand. A second reading of the plan added R8 and R9. Each finding
+Before design work, concrete cases were worked through the plan by hand against the
+specification. A second reading of the plan added R8 and R9, which were then simulated. Each finding
 is listed below with its failing case, severity, fix and the test or run that covers it.
 
 .. list-table::
@@ -36,8 +36,10 @@ is listed below with its failing case, severity, fix and the test or run that co
      - Weak path of 10 to 20 kohm (switch plus res_high_po). Strong gate raised through
        about 1.5 Mohm into 4.5 pF, so its resistance falls over more than 3 us. Shifters
        and negative driver keep state through 1 V steps of VNEG in 10 ns.
-     - startup bench prints startup.vneg_slew_vus (period-sampled VNEG after WEAK). The
-       VNEG-step block bench of wv_ls and wv_drvn is not in CI yet (signoff/pending).
+     - startup bench prints startup.vneg_slew_vus (period-sampled VNEG after WEAK). A
+       block run of wv_ls and wv_drvn with 1 V steps of VNEG in 10 ns at the three corners
+       flipped no output while the shifter was designed. That bench is not in CI yet
+       (signoff/pending).
    * - R3
      - major
      - First phase B at ff_hot with VNEG at 0 V: S2 closes before S4, CFM falls toward
