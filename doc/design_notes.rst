@@ -6,7 +6,10 @@
 Wilvane Design Notes
 ====================
 
-Each failure met while the blocks were designed is kept here with its cause and fix.
+Each failure met while the blocks were designed is kept here with its cause and fix. The
+figures come from schematic-level runs made while designing (block benches and single runs
+of the whole-circuit benches through `signoff sim`), not from the CI run, unless a note says
+otherwise.
 
 1 Thin NMOS finger width at ff_hot
 ----------------------------------
@@ -27,20 +30,20 @@ resistance is 900e-12 ohm divided by the area in um2, so a well-sized diode gets
 1e-15 ohm and an internal node that ngspice cannot solve. No simulator option mended it.
 The build now writes wv_pw2dn from the installed kit with rs set to 0 and every other
 parameter unchanged (scripts/pw2dn_rs0.py), and the load and the p-well junction estimates
-use it. The same 1 uA run then gives 13.9 mV at tt, as 720 pF predicts.
+use it. The same 1 uA run of the diode alone then gives 13.9 mV at tt, as 720 pF predicts.
 
 3 Sequencer flip-flops and ngspice tolerances
 ---------------------------------------------
 
 With ngspice's default tolerances the kit flip-flops of the sequencer latched the wrong level
-on some clock edges. In the load bench at tt every state flip-flop fell to 0 on the eighth
-falling clock edge, so READY dropped and hold emptied the well. In the sequencer's own
+on some clock edges. In a run of the load bench at tt (signoff sim) every state flip-flop
+fell to 0 on the eighth falling clock edge, so READY dropped and hold emptied the well. In the sequencer's own
 start-up run the sequence stuck in RESET or CHARGE, or reached RUN two cycles early,
 depending on the time step. The kit cell netlists carry no junction areas, so their inner
 nodes have almost no capacitance, and a large step after a clock breakpoint can converge to
 the other latch state. Every whole-circuit bench now sets reltol = 3e-4 and chgtol = 1e-16.
-With these the sequencer-only start-up reached RUN at 56.5 us at tt, ss_cold and ff_hot,
-with the benches' own step settings. The cost is about four times the CPU time of the
+With these a start-up run of the sequencer alone reached RUN at 56.5 us at tt, ss_cold and
+ff_hot, with the benches' own step settings. The cost is about four times the CPU time of the
 defaults.
 
 4 Measure named like a node
@@ -53,7 +56,8 @@ that scalar. Measure results are now named apart from every node (vout_mean).
 5 Thin-oxide leakage at ff_hot
 ------------------------------
 
-At ff and 105 C an input inverter of the shifter at L = 0.15 um leaked 116 nA, and the
+In the block bench of the clock path at ff and 105 C, an input inverter of the shifter at
+L = 0.15 um leaked 116 nA, and the
 positive driver 650 nA, most of the no-load budget. Their devices now use L = 0.5 um in the
 shifter and L = 0.25 to 0.35 um in the positive driver, which brings each block to the
 nanoampere level.
@@ -62,7 +66,8 @@ nanoampere level.
 -----------------------------------
 
 At ss_cold with VNEG at -1.6 V the latch NMOS of the shifter has about 3.2 V of gate drive
-against 1.62 V on the thick PMOS pull-up. With a 3 um pull-up the delay was 5.4 ns. The
+against 1.62 V on the thick PMOS pull-up. In the shifter's block bench a 3 um pull-up gave
+a delay of 5.4 ns. The
 pull-up is now 5 um against a 0.42/2 um latch device, which gives 2.4 ns there and 4.95 ns
 at the worst case (ss_cold, VNEG at 0 V), against the 8 ns budget.
 

@@ -4,8 +4,8 @@ Wilvane is a negative back-bias generator IP on SKY130. A 1 : -1 charge-pump inv
 on-chip MIM capacitors (200 pF flying, 300 pF output) holds the isolated p-wells of a
 microcontroller near -1.3 V under a 40 uA well load from a 1.8 V supply. The pump's own rail
 VNEG reaches the wells (VOUT) through a bulk switch that holds them at ground while the pump
-charges, then joins them through a 14 kohm weak path and later a strong switch whose gate
-rises over several microseconds. A sequencer of sky130_fd_sc_hd cells times the stages from
+charges, then joins them through a weak path of 10 to 20 kohm and later a strong switch whose gate
+rises slowly. A sequencer of sky130_fd_sc_hd cells times the stages from
 the pump clock.
 
 ```
