@@ -78,9 +78,13 @@ meas tran ready_min min v(ready) from=0.1u to=$&tend
 if ready_min < 0.9 * vddv
   echo "error: READY fell during the run"
 else
-  echo "vout = $&vout_mean"
-  echo "ripple_mv = $&ripple_mv"
-  echo "eff_pct = $&eff_pct"
+  if drift > 1e-3
+    echo "error: the output still drifts more than 1 mV a period"
+  else
+    echo "vout = $&vout_mean"
+    echo "ripple_mv = $&ripple_mv"
+    echo "eff_pct = $&eff_pct"
+  end
 end
 echo "cfm_drop_v = $&cfm_drop_v"
 echo "ready_min = $&ready_min"

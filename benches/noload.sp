@@ -68,8 +68,12 @@ meas tran ready_min min v(ready) from=0.1u to=$&tend
 if ready_min < 0.9 * vddv
   echo "error: READY fell during the run"
 else
-  echo "ratio = $&ratio"
-  echo "idd_ua = $&idd_ua"
+  if drift > 1e-3
+    echo "error: the output still drifts more than 1 mV a period"
+  else
+    echo "ratio = $&ratio"
+    echo "idd_ua = $&idd_ua"
+  end
 end
 echo "vout_noload = $&vout_mean"
 echo "ready_min = $&ready_min"

@@ -26,7 +26,6 @@ set num_threads=1
 save v(vout) v(vdd)
 tran 2n 30u 0 10n uic
 meas tran vmax max v(vout)
-meas tran t_peak when v(vout)=$&vmax
 meas tran vout_end find v(vout) at=30u
 echo "vmax = $&vmax"
 echo "vout_end = $&vout_end"
