@@ -128,7 +128,7 @@ The two commands below do all the set-up.
 | `make test`   | builds everything from source and runs `signoff run` on each configuration in signoff/ |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. The run that gave the figures in
-section 1 took 1772 s of wall time on a machine where `nproc` gave 8, with 110 minutes of CPU
+section 1 took 1818 s of wall time on a machine where `nproc` gave 8, with 110 minutes of CPU
 time in all. The start-up bench takes about 27 minutes a corner and sets the wall time, since
 signoff runs the benches side by side. On 2 cores the same run is expected to take about an
 hour, which has not been measured.
