@@ -28,13 +28,15 @@ xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 .control
 set num_threads=1
 save v(vout) v(ready) v(vsrc) v(xdut.vneg) v(xdut.cfm) v(xdut.weak) v(rst_n)
-tran 2n 300u 0 10n uic
+tran 2n 120u 0 10n uic
 let vhalf = vecmax(v(vsrc)) / 2
 
 * final value and settling
-meas tran vfinal avg v(vout) from=290u to=300u
+meas tran vlast avg v(vout) from=110u to=120u
+meas tran vbefore avg v(vout) from=100u to=110u
+let drift_mv = abs(vlast - vbefore) * 100
 meas tran vmax max v(vout)
-let v90 = 0.9 * vfinal
+let v90 = 0.9 * vlast
 meas tran t_rst when v(rst_n)=$&vhalf rise=1
 meas tran t_90 when v(vout)=$&v90 fall=last
 let t90_us = (t_90 - t_rst) * 1e6
@@ -48,7 +50,7 @@ meas tran t_weak when v(xdut.weak)=$&vhalf rise=1
 let n_first = ceil(t_weak * 1e6)
 let slew = 0
 let k = n_first
-while k < 299
+while k < 119
   let ta = (k + 0.49) * 1e-6
   let tb = (k + 1.49) * 1e-6
   meas tran va find v(xdut.vneg) at=$&ta
@@ -63,9 +65,16 @@ let vneg_slew_vus = slew
 
 meas tran t_ready when v(ready)=$&vhalf rise=1
 let t_ready_us = (t_ready - t_rst) * 1e6
-meas tran ready_end find v(ready) at=300u
+meas tran ready_end find v(ready) at=120u
 
-echo "vfinal = $&vfinal"
+* The run ends once the output is settled well past t90, and figures
+* stand only while it drifts by less than 1 mV a period.
+if drift_mv > 1
+  echo "error: the output still drifts more than 1 mV a period"
+else
+  echo "vfinal = $&vlast"
+end
+echo "drift_mv = $&drift_mv"
 echo "vmax = $&vmax"
 echo "t90_us = $&t90_us"
 echo "cfm_drop_v = $&cfm_drop_v"
