@@ -76,3 +76,19 @@ at the worst case (ss_cold, VNEG at 0 V), against the 8 ns budget.
 
 A NAND gate's inner node na was shorted to its output NA, since ngspice folds case. Inner
 nodes carry a suffix (na_s).
+
+8 Start-up bench run time
+-------------------------
+
+The start-up bench took 21 to 27 minutes a corner over 300 us, which set the wall time of CI.
+Three changes were timed at tt with `signoff sim` over a 150 us run, three runs side by side.
+Loosening reltol to 1e-3 (chgtol kept at 1e-16) cut the run to 6.0 minutes, but the
+sequencer reached RUN after 19.5 us of reset release instead of 51.5 us, so the flip-flops
+again latched wrong levels. Gear integration was slower than the trapezoidal default and was
+stopped after 14 minutes. The tolerances therefore stay, and the run is shortened instead:
+the output is settled about 50 us after t90, and the 150 us run gave the same vfinal
+(-1.5846 V) and t90 (60.54 us) as the 300 us CI run. The bench now stops at 120 us, takes vfinal
+over 110 to 120 us, and prints no vfinal unless the mean of that window lies within 1 mV a
+period of the window before it. The 120 us run took 8.3 minutes at tt with the same figures
+(vfinal -1.5849 V, drift 0.014 mV a period). Only seven vectors are saved, so memory was
+not the cost.
