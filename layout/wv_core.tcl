@@ -25,6 +25,8 @@ set cgap       0.9      ;# tap ring centre line to first track edge
 set space      0.4      ;# track to track, spine to spine
 set signal     0.42     ;# signal track and spine width
 set rowgap     1.5      ;# last track of a row to first track of the next
+set dnw        2.2      ;# tap ring to deep n-well edge
+set sub        2.5      ;# deep n-well edge to substrate ring
 
 # wide nets: track and spine width
 array set wide {
@@ -70,6 +72,9 @@ proc pin {row side net x y kind} {
 
 # met1 to met2 at a pin; gate pins widen met1 along the pad
 proc via1 {x y kind} {
+    if {$kind eq "li"} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
     if {$kind eq "gate"} {
         rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     } else {
@@ -77,17 +82,6 @@ proc via1 {x y kind} {
     }
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# li up to met4 where a spine crosses a tap ring
-proc stack {x1 x2 y} {
-    rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect mcon   [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect via1   [expr {$x1 + 0.1}] [expr {$y - 0.13}]  [expr {$x2 - 0.1}] [expr {$y + 0.13}]
-    rect via2   [expr {$x1 + 0.1}] [expr {$y - 0.14}]  [expr {$x2 - 0.1}] [expr {$y + 0.14}]
-    rect via3   [expr {$x1 + 0.1}] [expr {$y - 0.16}]  [expr {$x2 - 0.1}] [expr {$y + 0.16}]
 }
 
 # The generator names a cell by a weak hash of its parameter values,
@@ -111,7 +105,7 @@ proc gen {type name tweak params} {
 # Rows and devices
 #============================================================
 # gate: side of the gate channel (t or b); ring: tap ring kind and net
-proc row {name gate ring net class {before 0}} {
+proc row {name gate ring net class {dnw ""}} {
     global ROW ROWS X0
     lappend ROWS $name
     set ROW($name,gate)   $gate
@@ -119,7 +113,7 @@ proc row {name gate ring net class {before 0}} {
     set ROW($name,ring)   $ring
     set ROW($name,net)    $net
     set ROW($name,class)  $class
-    set ROW($name,before) $before
+    set ROW($name,dnw)    [expr {$dnw ne ""}]
     set ROW($name,left)   [expr {-$X0}]
     set ROW($name,right)  $X0
     set ROW($name,devs)   {}
@@ -338,7 +332,9 @@ proc bulk {} {
     fet mvn left  Minvn   $N 1  0.5 1 strong_inv STRONG VNEG
     fet mvp left  Minvp   $P 1  0.5 1 strong_inv STRONG VDD
     fet mvp left  Mpull   $P 1  0.5 1 pullup strong_inv VDD
-    fet mvn right Mcap    $N 80 20  4 VNEG strong_gate VNEG
+    # the gate capacitor in two halves of two fingers each
+    fet mvn left  McapA   $N 40 20  2 VNEG strong_gate VNEG
+    fet mvn right McapB   $N 40 20  2 VNEG strong_gate VNEG
 
     # the 500 um gate resistors are drawn as series segments
     res res left  Rweak  12  2  weak_mid VOUT
@@ -350,7 +346,6 @@ proc bulk {} {
 #============================================================
 # Floorplan
 #============================================================
-set X0 0.0
 foreach end {left right} {
     set half($end) 0.0
     foreach net $spines($end) {
@@ -359,18 +354,52 @@ foreach end {left right} {
 }
 set X0 [expr {max($half(left), $half(right)) + 1.0}]
 
+# the hold and VNEG rows each sit in a deep n-well of their own
 set ROWS {}
 row lvp  t n   VDD  lv
 row lvn  b p   GND  lv
-row hold t mvp VOUT mv 9.0
+row hold t mvp VOUT mv dnw
 row mvp  t mvn VDD  mv
-row mvn  b mvp VNEG mv
-row res  b p   GND  lv 9.0
+row mvn  t mvp VNEG mv dnw
+row res  b p   GND  lv
 
 drvp
 pump
 drvn
 bulk
+
+#============================================================
+# Tap rings and their pins
+#============================================================
+# rings around each row, counted outwards from the row's own ring:
+# kind, net and distance of the centre line beyond the row's ring
+foreach r $ROWS {
+    set hh 0.0
+    set x1 1e9; set x2 -1e9
+    foreach d $ROW($r,devs) {
+        lassign $DEV($d) a b c e
+        set hh [expr {max($hh, $e)}]
+        set x1 [expr {min($x1, $a)}]; set x2 [expr {max($x2, $c)}]
+    }
+    set m $margin($ROW($r,class))
+    set ROW($r,half) [expr {$hh + $m}]
+    set ROW($r,x1) [expr {$x1 - $m}]
+    set ROW($r,x2) [expr {$x2 + $m}]
+    set ROW($r,rings) [list [list $ROW($r,ring) $ROW($r,net) 0.0]]
+    if {$ROW($r,dnw)} {
+        lappend ROW($r,rings) [list dnw VDD [expr {$dnw + 0.03}]] \
+                              [list p   GND [expr {$dnw + $sub}]]
+    }
+    set sd [expr {$ROW($r,sd) eq "t" ? 1 : -1}]
+    set ROW($r,reach) $ROW($r,half)
+    foreach ring $ROW($r,rings) {
+        lassign $ring kind net o
+        set y [expr {$sd * ($ROW($r,half) + $o)}]
+        pin $r $ROW($r,sd) $net [expr {$ROW($r,x1) - $o + 0.5}] $y li
+        pin $r $ROW($r,sd) $net [expr {$ROW($r,x2) + $o - 0.5}] $y li
+        set ROW($r,reach) [expr {max($ROW($r,reach), $ROW($r,half) + $o)}]
+    }
+}
 
 #============================================================
 # Channels, row heights and positions
@@ -393,22 +422,11 @@ proc chanheight {c} {
 set y 0.0
 set top 1.0
 foreach r $ROWS {
-    set hh 0.0
-    set x1 [expr {-$X0}]; set x2 $X0
-    foreach d $ROW($r,devs) {
-        lassign $DEV($d) a b c e
-        set hh [expr {max($hh, $e)}]
-        set x1 [expr {min($x1, $a)}]; set x2 [expr {max($x2, $c)}]
-    }
-    set m $margin($ROW($r,class))
-    set ring [expr {$hh + $m}]
-    set y [expr {$y - $ROW($r,before) - [chanheight $r.t] - $cgap - $ring}]
+    set reach $ROW($r,reach)
+    set y [expr {$y - [chanheight $r.t] - $cgap - $reach}]
     set ROW($r,y) [q $y]
-    set ROW($r,box) [list [expr {$x1 - $m}] [expr {$y - $ring}] \
-                          [expr {$x2 + $m}] [expr {$y + $ring}]]
-    # tracks
     foreach side {t b} dir {1 -1} {
-        set edge [expr {$y + $dir * ($ring + $cgap)}]
+        set edge [expr {$y + $dir * ($reach + $cgap)}]
         if {![info exists CHAN($r.$side)]} { continue }
         foreach net $CHAN($r.$side) {
             set tw [width $net]
@@ -416,7 +434,7 @@ foreach r $ROWS {
             set edge [expr {$edge + $dir * ($tw + $space)}]
         }
     }
-    set y [expr {$y - $ring - $cgap - [chanheight $r.b] - $rowgap}]
+    set y [expr {$y - $reach - $cgap - [chanheight $r.b] - $rowgap}]
 }
 set bottom [expr {$y + $rowgap - 1.0}]
 
@@ -431,6 +449,55 @@ foreach r $ROWS {
 foreach l $LATER {
     lassign $l r layer x1 y1 x2 y2
     rect $layer $x1 [expr {$y1 + $ROW($r,y)}] $x2 [expr {$y2 + $ROW($r,y)}]
+}
+
+#============================================================
+# Wells and tap rings
+#============================================================
+# tap ring on the centre line of a box, with met1 over its li
+proc ring {kind x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    switch $kind {
+        n   { sky130::nwell_draw }
+        p   { sky130::subconn_guard_draw }
+        mvn { sky130::mvnwell_draw }
+        dnw {
+            rect pwell $x1 $y1 $x2 $y2
+            box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+            sky130::mvdeep_nwell_draw
+            set x1 [expr {$x1 - 0.03}]; set y1 [expr {$y1 - 0.03}]
+            set x2 [expr {$x2 + 0.03}]; set y2 [expr {$y2 + 0.03}]
+        }
+        mvp {
+            # a bare 5 V tap ring leaves a thick-oxide strip under 0.6 um
+            sky130::mvsubconn_guard_draw
+            foreach o {-0.15 0.085} {
+                rect mvpsd [expr {$x1 - 0.15}] [expr {$y1 + $o}] [expr {$x2 + 0.15}] [expr {$y1 + $o + 0.065}]
+                rect mvpsd [expr {$x1 - 0.15}] [expr {$y2 + $o}] [expr {$x2 + 0.15}] [expr {$y2 + $o + 0.065}]
+                rect mvpsd [expr {$x1 + $o}] [expr {$y1 - 0.15}] [expr {$x1 + $o + 0.065}] [expr {$y2 + 0.15}]
+                rect mvpsd [expr {$x2 + $o}] [expr {$y1 - 0.15}] [expr {$x2 + $o + 0.065}] [expr {$y2 + 0.15}]
+            }
+        }
+    }
+    foreach y [list $y1 $y2] {
+        rect metal1 [expr {$x1 - 0.175}] [expr {$y - 0.115}] [expr {$x2 + 0.175}] [expr {$y + 0.115}]
+        rect mcon   [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+    }
+    foreach x [list $x1 $x2] {
+        rect metal1 [expr {$x - 0.115}] [expr {$y1 - 0.175}] [expr {$x + 0.115}] [expr {$y2 + 0.175}]
+        rect mcon   [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
+    }
+}
+
+# deep n-wells first, so that the rings inside paint over their p-well
+foreach r $ROWS {
+    foreach ring [lreverse $ROW($r,rings)] {
+        lassign $ring kind net o
+        if {$kind eq "dnw"} { set o [expr {$o - 0.03}] }
+        set h [expr {$ROW($r,half) + $o}]
+        ring $kind [expr {$ROW($r,x1) - $o}] [expr {$ROW($r,y) - $h}] \
+            [expr {$ROW($r,x2) + $o}] [expr {$ROW($r,y) + $h}]
+    }
 }
 
 #============================================================
@@ -476,7 +543,7 @@ foreach c [array names CHAN] {
     }
 }
 
-# risers
+# risers; tap rings are reached through mcon first
 foreach p $PINS {
     lassign $p r side net x yr kind
     set y  [expr {$yr + $ROW($r,y)}]
@@ -494,51 +561,7 @@ foreach p $PINS {
 }
 
 #============================================================
-# Wells and tap rings
-#============================================================
-# deep n-well under the hold, 5 V PMOS and VNEG rows
-set dx1 1e9; set dx2 -1e9
-foreach r {hold mvp mvn} {
-    lassign $ROW($r,box) a b c e
-    set dx1 [expr {min($dx1, $a)}]; set dx2 [expr {max($dx2, $c)}]
-}
-set dx1 [expr {$dx1 - 3.0}]; set dx2 [expr {$dx2 + 3.0}]
-set dy2 [expr {[lindex $ROW(hold,box) 3] + $cgap + [chanheight hold.t] + 1.0}]
-set dy1 [expr {[lindex $ROW(mvn,box) 1] - $cgap - [chanheight mvn.b] - 1.0}]
-rect pwell $dx1 $dy1 $dx2 $dy2
-box values [q $dx1]um [q $dy1]um [q $dx2]um [q $dy2]um
-sky130::mvdeep_nwell_draw
-set DNW [list $dx1 $dy1 $dx2 $dy2]
-
-# substrate ring around the deep n-well
-box values [q [expr {$dx1 - 2.5}]]um [q [expr {$dy1 - 2.5}]]um \
-    [q [expr {$dx2 + 2.5}]]um [q [expr {$dy2 + 2.5}]]um
-sky130::subconn_guard_draw
-
-foreach r $ROWS {
-    lassign $ROW($r,box) x1 y1 x2 y2
-    if {$r eq "mvp"} { set x1 [expr {$dx1 + 0.8}]; set x2 [expr {$dx2 - 0.8}] }
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    switch $ROW($r,ring) {
-        n   { sky130::nwell_draw }
-        p   { sky130::subconn_guard_draw }
-        mvn { sky130::mvnwell_draw }
-        mvp {
-            # a bare 5 V tap ring leaves a thick-oxide strip under 0.6 um
-            sky130::mvsubconn_guard_draw
-            foreach o {-0.15 0.085} {
-                rect mvpsd [expr {$x1 - 0.15}] [expr {$y1 + $o}] [expr {$x2 + 0.15}] [expr {$y1 + $o + 0.065}]
-                rect mvpsd [expr {$x1 - 0.15}] [expr {$y2 + $o}] [expr {$x2 + 0.15}] [expr {$y2 + $o + 0.065}]
-                rect mvpsd [expr {$x1 + $o}] [expr {$y1 - 0.15}] [expr {$x1 + $o + 0.065}] [expr {$y2 + 0.15}]
-                rect mvpsd [expr {$x2 + $o}] [expr {$y1 - 0.15}] [expr {$x2 + $o + 0.065}] [expr {$y2 + 0.15}]
-            }
-        }
-    }
-    set RING($r) $y2
-}
-
-#============================================================
-# Spine wires, ring taps and ports
+# Spine wires and ports
 #============================================================
 foreach net [array names SPINE] {
     if {$net eq "-"} { continue }
@@ -546,7 +569,6 @@ foreach net [array names SPINE] {
     set sw [width $net]
     set lo 1e9; set hi -1e9
     foreach key [array names TRACK *,$net] {
-        set c [lindex [split $key ,] 0]
         set ty $TRACK($key)
         set tw [width $net]
         set lo [expr {min($lo, $ty - $tw / 2.0)}]
@@ -554,22 +576,10 @@ foreach net [array names SPINE] {
         rect via3 [expr {$xs - $sw / 2.0 + 0.05}] [expr {$ty - $tw / 2.0 + 0.05}] \
             [expr {$xs + $sw / 2.0 - 0.05}] [expr {$ty + $tw / 2.0 - 0.05}]
     }
-    foreach r $ROWS {
-        if {$ROW($r,net) eq $net} {
-            set lo [expr {min($lo, $RING($r) - 0.2)}]
-            stack [expr {$xs - $sw / 2.0}] [expr {$xs + $sw / 2.0}] $RING($r)
-        }
-    }
     if {[lsearch -exact $ports $net] >= 0} { set hi $top }
     if {$lo > $hi} { continue }
     rect metal4 [expr {$xs - $sw / 2.0}] $lo [expr {$xs + $sw / 2.0}] $hi
 }
-
-# deep n-well ring and its substrate ring
-set xs $SPINE(VDD); set sw [width VDD]
-stack [expr {$xs - $sw / 2.0}] [expr {$xs + $sw / 2.0}] [expr {[lindex $DNW 3] + 0.03}]
-set xs $SPINE(GND); set sw [width GND]
-stack [expr {$xs - $sw / 2.0}] [expr {$xs + $sw / 2.0}] [expr {[lindex $DNW 3] + 2.5}]
 
 foreach net $ports {
     set xs $SPINE($net)
