@@ -2,13 +2,10 @@
 # wv_core.tcl   Drawn core: switches, drivers, bulk switch
 #------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/wv_core.tcl
-#
-# Devices sit in rows, each row between two channels of met3 tracks.
-# Every terminal rises on met2 to its track; nets that use more than
-# one channel, and every port, meet on a met4 spine in the centre
-# column, which carries the ports up to the top edge.
 
+# a fresh folder, so that no cell of an earlier run is loaded
 set out [file normalize build/layout]
+file delete -force $out
 file mkdir $out
 cd $out
 load wv_core -silent
@@ -22,7 +19,7 @@ set gap(mv)    0.9      ;# between devices in a 5 V row
 set margin(lv) 0.9      ;# device box to tap ring centre line
 set margin(mv) 1.5
 set cgap       0.9      ;# tap ring centre line to first track edge
-set space      0.4      ;# track to track, spine to spine
+set space      0.3      ;# track to track, spine to spine
 set signal     0.42     ;# signal track and spine width
 set rowgap     1.5      ;# last track of a row to first track of the next
 set dnw        2.2      ;# tap ring to deep n-well edge
@@ -30,7 +27,7 @@ set sub        2.5      ;# deep n-well edge to substrate ring
 
 # wide nets: track and spine width
 array set wide {
-    VDD 2.0  GND 2.0  VNEG 2.0  CFP 2.0  CFM 2.0  VOUT 1.0
+    VDD 2.0  GND 2.0  VNEG 3.0  CFP 3.0  CFM 3.0  VOUT 1.0
 }
 
 # spine order from the centre outwards, phases mirrored
@@ -39,6 +36,10 @@ set spines(left)  {CK  PA PAD da_1 ONA ona_1 G1N INA G3N NA G3 CLK HOLD  VOUT
 set spines(right) {CKB PB PBD db_1 ONB -     G2  INB G4N NB G4 EN  WEAK  STRONG
                    strong_inv pullup strong_gate VNEG CFM}
 set ports {CLK EN PA PB INA INB HOLD WEAK STRONG CFP CFM VNEG VOUT VDD GND}
+
+# the flying capacitor's bottom plate and the output leave at the
+# bottom edge, next to S3 and S4; every other port at the top
+set below {CFM VNEG}
 
 #============================================================
 # Primitives
@@ -337,7 +338,7 @@ proc bulk {} {
     fet mvn right McapB   $N 40 20  2 VNEG strong_gate VNEG
 
     # the 500 um gate resistors are drawn as series segments
-    res res left  Rweak  12  2  weak_mid VOUT
+    res res right Rweak  12  2  weak_mid VOUT
     res res right Rgate1 500 20 gate_chain1 pullup
     res res right Rgate2 500 20 gate_chain2 gate_chain1
     res res right Rgate3 500 20 strong_gate gate_chain2
@@ -346,6 +347,9 @@ proc bulk {} {
 #============================================================
 # Floorplan
 #============================================================
+# Devices sit in rows, each between two channels of met3 tracks, and
+# every terminal rises on met2 to its track. Nets in more than one
+# channel, and the ports, meet on met4 spines in the centre column.
 foreach end {left right} {
     set half($end) 0.0
     foreach net $spines($end) {
@@ -576,7 +580,9 @@ foreach net [array names SPINE] {
         rect via3 [expr {$xs - $sw / 2.0 + 0.05}] [expr {$ty - $tw / 2.0 + 0.05}] \
             [expr {$xs + $sw / 2.0 - 0.05}] [expr {$ty + $tw / 2.0 - 0.05}]
     }
-    if {[lsearch -exact $ports $net] >= 0} { set hi $top }
+    if {[lsearch -exact $ports $net] >= 0} {
+        if {[lsearch -exact $below $net] >= 0} { set lo $bottom } else { set hi $top }
+    }
     if {$lo > $hi} { continue }
     rect metal4 [expr {$xs - $sw / 2.0}] $lo [expr {$xs + $sw / 2.0}] $hi
 }
@@ -584,8 +590,9 @@ foreach net [array names SPINE] {
 foreach net $ports {
     set xs $SPINE($net)
     set sw [width $net]
-    box values [q [expr {$xs - $sw / 2.0}]]um [q [expr {$top - 0.5}]]um \
-        [q [expr {$xs + $sw / 2.0}]]um [q $top]um
+    set y [expr {[lsearch -exact $below $net] >= 0 ? $bottom + 0.5 : $top}]
+    box values [q [expr {$xs - $sw / 2.0}]]um [q [expr {$y - 0.5}]]um \
+        [q [expr {$xs + $sw / 2.0}]]um [q $y]um
     label $net c metal4
     port make
 }
