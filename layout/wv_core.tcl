@@ -106,7 +106,7 @@ proc gen {type name tweak params} {
 # Rows and devices
 #============================================================
 # gate: side of the gate channel (t or b); ring: tap ring kind and net
-proc row {name gate ring net class {dnw ""}} {
+proc row {name gate ring net class {well ""}} {
     global ROW ROWS X0
     lappend ROWS $name
     set ROW($name,gate)   $gate
@@ -114,7 +114,7 @@ proc row {name gate ring net class {dnw ""}} {
     set ROW($name,ring)   $ring
     set ROW($name,net)    $net
     set ROW($name,class)  $class
-    set ROW($name,dnw)    [expr {$dnw ne ""}]
+    set ROW($name,dnw)    [expr {$well eq "dnw"}]
     set ROW($name,left)   [expr {-$X0}]
     set ROW($name,right)  $X0
     set ROW($name,devs)   {}
@@ -611,7 +611,8 @@ foreach n [array names NCH] {
 }
 
 select top cell
-puts "wv_core: [format %.1f [expr {2 * $X0}]] um spine column, top $top, bottom [q $bottom]"
+lassign [box values] x1 y1 x2 y2
+puts "wv_core: [magic::i2u [expr {$x2 - $x1}]] um by [magic::i2u [expr {$y2 - $y1}]] um"
 writeall force
 gds write wv_core.gds
 quit -noprompt
