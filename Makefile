@@ -8,13 +8,15 @@ LEAVES     := wv_pump wv_drvp wv_ls wv_drvn wv_bulk wv_cfly wv_cout
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 SEQ        := build/seq/wv_seq.spice build/seq/wv_seq_run.ic
 MODELS     := build/models/wv_pw2dn.spice
+LAYOUT     := build/layout/wv_core.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all netlist seq models sim test clean
+.PHONY: all netlist seq models layout picture sim test clean
 
-all: netlist seq models
+all: netlist seq models layout
 
 # leaf netlists, one xschem at a time
 netlist: $(NETLISTS)
@@ -43,6 +45,17 @@ build/seq/wv_seq.spice: build/seq/wv_seq.json scripts/seq2spice.py
 
 build/seq/wv_seq_run.ic: build/seq/wv_seq.spice scripts/seq_run_ic.py
 	python3 scripts/seq_run_ic.py build/seq xdut.xseq
+
+# drawn core, written to build/ only
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/wv_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wv_core.tcl </dev/null
+	@test -s $@ || { echo "error: no $@"; exit 1; }
+
+# picture of the drawn core for the datasheet
+picture: $(LAYOUT)
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $(LAYOUT) doc/wv_core_layout.png
 
 # main job: the start-up bench at one corner
 sim: all

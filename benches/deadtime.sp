@@ -35,8 +35,8 @@ xcore  clk en pa pb ina inb hold_n weak_n strong_n cfp cfm vneg vout vdd 0  wv_c
 xcfly  cfp cfm 0   wv_cfly
 xcout  vneg 0      wv_cout
 xload  vout vdd 0  wv_load area=1.883e6
-xpwcore vneg vdd wv_pwell area=5300 perim=470
-xpwhold vout vdd wv_pwell area=150  perim=50
+xpwcore vneg vdd wv_pwell area=4736 perim=414
+xpwhold vout vdd wv_pwell area=74   perim=35
 xpwls   vneg vdd wv_pwell area=300  perim=160
 
 * The pump starts from VNEG = 0 V, so the first edges see the weakest

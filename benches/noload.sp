@@ -18,12 +18,12 @@ xdut   vdd 0 clk rst_n ready vout  wilvane
 xload  vout vdd 0  wv_load area=1.883e6 iload=0
 
 * Start near the settled output: Cout, well and flying capacitor charged,
-* the sequencer in RUN and the strong gate up.
+* the sequencer in RUN. The strong gate is left at 0 V, so the strong
+* switch already conducts and its gate rises within the first periods.
 .param vstart = {-0.96 * vdd}
 .ic v(vdd)={vdd} v(vsrc)={vdd} v(rst_n)={vdd}
 .ic v(vout)={vstart} v(xdut.vneg)={vstart} v(xdut.vneg_c)={vstart}
 .ic v(xdut.cfp)={vdd} v(xdut.cfp_c)={vdd} v(xdut.cfm)=0 v(xdut.cfm_c)=0
-.ic v(xdut.xcore.xbulk.strong_gate)={vdd}
 
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.

@@ -36,12 +36,10 @@ xwst   strong_n strong_c GND  wv_wire r=15 c=30f
 * core
 xcore  CLK pump_en pa pb ina_c inb_c hold_c weak_c strong_c cfp_c cfm_c vneg_c VOUT VDD GND  wv_core
 
-* p-wells of the core in the deep n-well at VDD, estimates of the drawn
-* areas, since the extraction gives no well junctions
-xpwpump vneg_c VDD wv_pwell area=2400 perim=200
-xpwbulk vneg_c VDD wv_pwell area=2800 perim=220
-xpwhold VOUT   VDD wv_pwell area=150  perim=50
-xpwdrvn vneg_c VDD wv_pwell area=150  perim=50
+* p-wells of the core in their deep n-wells at VDD, at the drawn areas,
+* since the extraction gives no well junctions
+xpwcore vneg_c VDD wv_pwell area=4736 perim=414
+xpwhold VOUT   VDD wv_pwell area=74   perim=35
 
 * MIM arrays, met3 straps of about 300 um, 20 um wide
 xwfp   cfp_c  cfp    GND  wv_wire r=0.7 c=100f
