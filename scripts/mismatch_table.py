@@ -67,8 +67,8 @@ def main():
         if len(values) < 2:
             lines.append(f"| {name} | {unit} | {len(values)} | - | - | - | - |")
             continue
-        lines.append(f"| {name} | {unit} | {len(values)} | {statistics.fmean(values):.4g} | "
-                     f"{statistics.stdev(values):.3g} | {min(values):.4g} | {max(values):.4g} |")
+        lines.append(f"| {name} | {unit} | {len(values)} | {statistics.fmean(values):.6g} | "
+                     f"{statistics.stdev(values):.3g} | {min(values):.6g} | {max(values):.6g} |")
     lines += ["", "## Per sample", "", "| Sample | " + " | ".join(name for name, _ in FIGURES) + " |",
               "|---|" + "---|" * len(FIGURES)]
     for number, figures in samples:
