@@ -14,7 +14,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all netlist seq models layout picture sim test clean
+.PHONY: all netlist seq models layout picture crossings mismatch sim test clean
 
 all: netlist seq models layout
 
@@ -56,6 +56,15 @@ $(LAYOUT): layout/wv_core.tcl
 # picture of the drawn core for the datasheet
 picture: $(LAYOUT)
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $(LAYOUT) doc/wv_core_layout.png
+
+# block benches at the corner crossings, outside CI
+crossings: netlist models
+	python3 scripts/crossings.py
+
+# mismatch spread of the load bench at tt, outside CI
+mismatch: all
+	signoff sim benches/mismatch.toml load -j 2 --out build/mismatch; \
+	  status=$$?; python3 scripts/mismatch_table.py build/mismatch || status=1; exit $$status
 
 # main job: the start-up bench at one corner
 sim: all
