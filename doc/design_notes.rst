@@ -92,3 +92,100 @@ over 110 to 120 us, and prints no vfinal unless the mean of that window lies wit
 period of the window before it. The 120 us run took 8.3 minutes at tt with the same figures
 (vfinal -1.5849 V, drift 0.014 mV a period). Only seven vectors are saved, so memory was
 not the cost.
+
+9 Supply ramp attempts
+----------------------
+
+With RST_N held low and VDD ramped from 0 V in 10 us, the well diode carries VOUT up with the
+supply until a path to GND takes its displacement current and the sink. With VOUT held at
++0.2 V the load pushes 271 uA (ss_cold), 273 uA (tt) and 260 uA (ff_hot) into it early in the
+ramp, the 1.34 nF well times the supply slope plus the 40 uA sink. The sink lifts VOUT slightly
+above VDD, so no gate in the IP stands above VOUT while the peak forms. The landed bulk switch
+clamps only on the hold device's drain junction.
+
+Three changes inside wv_bulk were run on the ramp bench (`signoff sim signoff/wilvane.toml ramp`,
+schematic, each corner). Their peaks are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Change
+     - tt (V)
+     - ss_cold (V)
+     - ff_hot (V)
+   * - landed
+     - hold device only
+     - 0.773
+     - 0.872
+     - 0.643
+   * - 1
+     - 1 pF MIM from VDD to HOLD, hold device 80 um wide
+     - 0.672
+     - 0.764
+     - 0.548
+   * - 2
+     - nfet_01v8_lvt clamp (W = 400 um), gate coupled to VDD by 2 pF and tied to VOUT by a
+       thick device with its gate on VDD
+     - 0.480
+     - 0.536
+     - 0.408
+   * - 3
+     - nfet_01v8_lvt MOS diode from VOUT to GND (W = 400 um), gate and body on VOUT
+     - 0.427
+     - 0.478
+     - 0.367
+
+The first design lets the hold gate follow the supply, but a thick device with its gate at VDD
+conducts only from about 0.7 V, and width buys about 75 mV a decade. The second uses a
+low-threshold device. Its coupled gate reaches only about 0.9 of VDD and stays below VOUT at
+the peak (tt: VOUT 0.479 V, gate 0.42 V). The third takes its gate from VOUT itself, so it has
+the highest drive with no new node. Its thin oxide sees the magnitude of VOUT, never more than
+1.98 V. It leaks 42 nA at ff_hot (block operating point, against 1.5 nA before) and left the
+no-load, load and tt start-up figures unchanged in schematic runs. Four times its width gains
+only 40 mV at ss_cold. Attempts 1 and 2 each put up to 3.96 V across a MIM capacitor.
+
+None of the three reaches +0.2 V, and the analysis in the design review shows that no kit
+device can with the deep n-well on VDD. The third design is not in this release, because it
+adds a device to a drawn block and has not been through a review of the change or a redraw
+of the hold p-well. The landed wv_bulk stays, with its ramp peak of up to 0.872 V.
+
+10 Drawing the core
+-------------------
+
+Magic's generator names a device cell by a weak hash of its parameters, so an 8 um device of
+one finger and a 4 um device of two fingers got the same name, the second redrew the first,
+and DRC showed overlapping transistors. The layout script checks the hash and adds a trailing
+zero to the width where two sizes collide. The kit's bare 5 V p-tap ring left a thick-oxide
+strip 0.54 um wide that KLayout flags under hvi.1, so the ring diffusion is widened to 0.3 um.
+With 5 V devices within 0.9 um of their ring, the GDS export warned that parent and child
+disagree on the thick-oxide layer, so 5 V rows keep 1.5 um between devices and ring. A gate pad
+left open on the far side of a device was under the met1 minimum area and is padded out.
+
+The extraction carries the p-well to deep n-well junction only as Magic's linear capacitance
+(about 0.12 fF/um2, 0.60 pF on VNEG), with no leakage or bias dependence. The top level
+therefore keeps diode estimates of the drawn wells (4,736 um2 at VNEG, 74 um2 at VOUT), which
+counts about 0.6 pF on VNEG twice, small against the 300 pF output capacitor. Wire resistance
+is not extracted, so CFM and VNEG leave at the bottom edge beside S3 and S4 on 3 um metal.
+
+11 Dead time after extraction
+-----------------------------
+
+The dead-time bench of the core (a phase conducts while either of its switches has more than
+0.3 V of gate drive) gave 10.1, 14.6 and 8.0 ns at tt, ss_cold and ff_hot on the schematic, and
+25.8, 39.7 and 20.3 ns on the extracted core (`signoff sim signoff/wv_core.toml deadtime`). The
+wiring capacitance of the delay nodes in wv_drvp lengthens both hand-overs. At 40 uA and tt the
+load bench then gave 65.9 % efficiency and 56.0 mV ripple against 72.9 % and 50.2 mV on the
+schematic, since the switches conduct for a shorter part of each phase and the wiring adds to
+the bottom-plate and gate charge.
+
+12 Shifter slips and VNEG steps
+-------------------------------
+
+wv_ls and wv_drvn keep their state through 1 V steps of VNEG in 10 ns. Each held node has a
+device gated from the input or a static gate, so a step disturbs an output by at most 21 mV at
+any crossing. A search at tt over every single-terminal rewire of each shifter device onto
+another net, and each W and L from 0.1 to 10 times, found no slip that a step flips while the
+shifter still works from 0 V to -1.98 V, because a 1 V step gives the latch device at most
+about 1 V of drive against a pull-up at full drive. The planted shifter fault (latch source on
+GND) therefore acts through the level once a step takes VNEG below about -1.2 V.
