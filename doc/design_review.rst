@@ -39,10 +39,9 @@ is listed below with its failing case, severity, fix and the test or run that co
        bench of wv_bulk, schematic). Shifters
        and negative driver keep state through 1 V steps of VNEG in 10 ns.
      - startup bench prints startup.vneg_slew_vus, VNEG sampled once a period after WEAK
-       (at most 0.43 V/us, ss_cold, schematic, CI run). A
-       block run of wv_ls and wv_drvn with 1 V steps of VNEG in 10 ns at the three corners
-       flipped no output while the shifter was designed. That bench is not in CI yet
-       (signoff/pending).
+       (CI run). The VNEG-step bench of wv_ls and wv_drvn (1 V in 10 ns, both directions,
+       0 V to -1.98 V) is the row vneg_step_flips at every corner in CI (0 flips), and was
+       also run at the six crossings (0 flips).
    * - R3
      - major
      - First phase B at ff_hot with VNEG at 0 V: S2 closes before S4, CFM falls toward
@@ -84,10 +83,18 @@ is listed below with its failing case, severity, fix and the test or run that co
      - major
      - Supply ramp from 0 V in 10 us with RST_N low: hold cannot conduct below about 1 V of
        supply, so the well diode carries VOUT up with VDD.
-     - Not fixed. The fix (feeding the wells' deep n-well through its own pin and a slow
-       PMOS switch) changes the pins and needs its own review.
-     - ramp bench, ramp.vmax at every corner (0.64 to 0.87 V, schematic, CI run), listed as
-       unmet in signoff/pending.
+     - Out of reach. The deep n-well stays on VDD (R10). Three attempts in wv_bulk brought
+       the peak to 0.48 V at best (design notes, section 9). With the deep n-well on VDD a
+       path from VOUT to GND must carry about 270 uA at +0.2 V while VDD is near 0.2 V, and
+       stay off in RUN with its gate no lower than VOUT. A 100 um device run as a diode in
+       the ramp gave (ss_cold, tt, ff_hot) 0.72, 0.64, 0.51 V for nfet_g5v0d10v5, 0.59, 0.56,
+       0.51 V for nfet_01v8 and 0.52, 0.48, 0.43 V for nfet_01v8_lvt, which passes only
+       7e-6 uA/um at 0.2 V and ss_cold. Only the 5 V native device reaches 0.2 V, and an
+       800 um native diode gave 0.192, 0.117 and 0.050 V but 27.1 uA of no-load supply
+       current at tt (limit 20 uA) and a no-load ratio of 0.479 at ff_hot (limit 0.85).
+       The datasheet states the peak as a condition of use.
+     - ramp bench, ramp.vmax at every corner (CI run), with out_of_reach and the three
+       attempts on the row, listed in signoff/pending.
    * - R9
      - major
      - The start-up sink vanishes at 0 V, so startup.vmax passes even with no working hold
@@ -95,3 +102,49 @@ is listed below with its failing case, severity, fix and the test or run that co
      - The start-up bench's sink carries the full 40 uA up to +0.3 V and tapers above it
        (knee at +0.5 V).
      - startup bench, startup.vmax at every corner.
+
+2 Review of the Deep n-Well Pin
+-------------------------------
+
+A deep n-well pin with a slow switch was drafted against R8 and worked through by hand. Its
+first finding withdrew it, and the later ones bound any future deep n-well switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - R10
+     - blocker
+     - A microcontroller of sky130_fd_sc_hd cells has an n-well in every 2.72 um row, and the
+       kit needs 4.5 um from a deep n-well to an n-well on another net, so the deep n-well
+       under the wells merges with the PMOS n-wells and bypasses any switch.
+     - Change withdrawn. The deep n-well stays on VDD, the pins are unchanged, and the ramp
+       row is out of reach after three attempts in wv_bulk (R8).
+     - ramp bench, ramp.vmax at every corner, and the three attempts on the row
+   * - R11
+     - major
+     - A deep n-well tied through 1 kohm in RUN puts the well in series during charge
+       transfer, and ripple at ff_hot rises to 83 to 94 mV.
+     - Moot with R10. A later switch ties it through about 50 ohm or less.
+     - none needed
+   * - R12
+     - major
+     - In GAP the sink can lift the deep n-well and VOUT together to about 0.19 to 0.27 V.
+     - Moot with R10. A later switch must be closed before hold opens.
+     - none needed
+   * - R13
+     - minor
+     - A reset from RUN lifts an open deep n-well toward 3.5 V, above the thin-oxide rule.
+     - Moot with R10.
+     - none needed
+   * - R14
+     - minor
+     - CHARGE of 48 cycles is shorter than the slowest ramp, and a shared terminal count
+       would double WEAK.
+     - Moot with R10. CHARGE, GAP and WEAK keep their lengths.
+     - logic bench, not built yet (signoff/pending)
