@@ -50,8 +50,12 @@ build/seq/wv_seq_run.ic: build/seq/wv_seq.spice scripts/seq_run_ic.py
 layout: $(LAYOUT)
 
 $(LAYOUT): layout/wv_core.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wv_core.tcl </dev/null
-	@test -s $@ || { echo "error: no $@"; exit 1; }
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wv_core.tcl </dev/null >build/magic.log 2>&1 \
+	  || { tail -20 build/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/magic.log; echo "error: no $@"; exit 1; }
+	@! grep '^error' build/magic.log || { rm -f $@; exit 1; }
+	@grep '^wv_core:' build/magic.log
 
 # picture of the drawn core for the datasheet
 picture: $(LAYOUT)
