@@ -28,7 +28,7 @@ is listed below with its failing case, severity, fix and the test or run that co
        diode lifts VOUT with it to +1.6 V or more, before any gate can conduct.
      - The VDD net and its 10 nF start at the supply by initial condition, every other node
        at 0 V. RST_N asserts hold through gates alone.
-     - startup bench, startup.vmax at every corner (at most 0.083 V, schematic, CI run).
+     - startup bench, startup.vmax at every corner (at most 0.082 V, extracted core, CI run).
        The supply ramp is R8.
    * - R2
      - major
@@ -39,7 +39,8 @@ is listed below with its failing case, severity, fix and the test or run that co
        bench of wv_bulk, schematic). Shifters
        and negative driver keep state through 1 V steps of VNEG in 10 ns.
      - startup bench prints startup.vneg_slew_vus, VNEG sampled once a period after WEAK
-       (CI run). The VNEG-step bench of wv_ls and wv_drvn (1 V in 10 ns, both directions,
+       and bounded by a goal at 1 V/us (at most 0.33 V/us, ss_cold, extracted core, CI
+       run). The VNEG-step bench of wv_ls and wv_drvn (1 V in 10 ns, both directions,
        0 V to -1.98 V) is the row vneg_step_flips at every corner in CI (0 flips), and was
        also run at the six crossings (0 flips).
    * - R3
@@ -50,7 +51,7 @@ is listed below with its failing case, severity, fix and the test or run that co
        driver). S4 at VNEG = 0 V is 5 times stronger than S2 at every corner (DC block bench of
        wv_pump, schematic).
      - startup and load benches print cfm_drop_v, the largest drop of CFM below VNEG (at
-       most 0.117 V, startup at ff_hot, schematic, CI run).
+       most 0.117 V, startup at ff_hot, extracted core, CI run), bounded by goals at 0.4 V.
    * - R4
      - major
      - Power-up with RST_N low and no clock, or CLK stopped in RUN and then RST_N low: a
@@ -64,7 +65,7 @@ is listed below with its failing case, severity, fix and the test or run that co
      - major
      - Ripple at ff_hot and 40 uA with 200 pF of Cout: 66 mV against a 60 mV budget, by hand.
      - Cout is 300 pF. Each bench takes the harder reading of 720 pF.
-     - load bench, load.ripple_mv at every corner (53.4 mV at ff_hot, schematic, CI run).
+     - load bench, load.ripple_mv at every corner (60.4 mV at ff_hot, extracted core, CI run).
    * - R6
      - minor
      - Steady-state bench brought up through RST_N runs a full start-up, and without a
@@ -78,7 +79,8 @@ is listed below with its failing case, severity, fix and the test or run that co
      - CPU time of the 300 us start-up transient, 5 to 25 minutes a corner.
      - Corners run side by side, the largest step is set (10 ns), faults aim at short
        benches.
-     - CI wall time in the README.
+     - CI wall time in the README (966 s on 8 cores). The start-up bench now ends at 120 us
+       once settled (design notes, section 8).
    * - R8
      - major
      - Supply ramp from 0 V in 10 us with RST_N low: hold cannot conduct below about 1 V of
@@ -93,7 +95,7 @@ is listed below with its failing case, severity, fix and the test or run that co
        800 um native diode gave 0.192, 0.117 and 0.050 V but 27.1 uA of no-load supply
        current at tt (limit 20 uA) and a no-load ratio of 0.479 at ff_hot (limit 0.85).
        The datasheet states the peak as a condition of use.
-     - ramp bench, ramp.vmax at every corner (CI run), with out_of_reach and the three
+     - ramp bench, ramp.vmax at every corner (at most 0.843 V, extracted core, CI run), with out_of_reach and the three
        attempts on the row, listed in signoff/pending.
    * - R9
      - major
