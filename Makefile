@@ -76,6 +76,7 @@ sim: all
 
 # everything from source, then the whole sign-off of each configuration
 test: all
+	python3 -m pytest -q tests
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
