@@ -29,6 +29,11 @@ xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 set num_threads=1
 save v(vout) v(ready) v(vsrc) v(xdut.vneg) v(xdut.cfm) v(xdut.weak) v(rst_n)
 tran 2n 120u 0 10n uic
+
+* waveform for the datasheet's plot, left in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vout) v(xdut.vneg) v(ready) v(rst_n)
 let vhalf = vecmax(v(vsrc)) / 2
 
 * final value and settling
