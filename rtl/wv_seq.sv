@@ -79,12 +79,13 @@ module wv_seq (
     // Output decode
     // HOLD and WEAK take RST_N directly. HOLD is then asserted from the start
     // of reset without a clock, and WEAK cannot pulse while bits 1 and 0 fall
-    // together on a reset out of GAP. STRONG also needs bit 1, so HOLD and a
-    // bulk switch are never on together, even in an unused state code.
+    // together on a reset out of GAP. STRONG is decoded from all three bits,
+    // so the unused code 111 turns on neither STRONG nor READY, and HOLD and
+    // a bulk switch are never on together in any code.
     assign PUMP_EN = state[0] || state[1];
     assign HOLD    = !RST_N || !state[1];
     assign WEAK    = RST_N && state[1] && !state[0];
-    assign STRONG  = state[2] && state[1];
+    assign STRONG  = state[2] && state[1] && !state[0];
     assign READY   = STRONG;
 
 endmodule
