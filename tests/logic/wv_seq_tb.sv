@@ -1,0 +1,389 @@
+// ============================================================================
+// wv_seq_tb.sv   Self-checking bench of the start-up sequencer
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module wv_seq_tb;
+
+    // Output codes {PUMP_EN, HOLD, WEAK, STRONG, READY}
+    localparam logic [4:0] OUT_RESET  = 5'b01000;
+    localparam logic [4:0] OUT_CHARGE = 5'b11000;
+    localparam logic [4:0] OUT_GAP    = 5'b10000;
+    localparam logic [4:0] OUT_WEAK   = 5'b10100;
+    localparam logic [4:0] OUT_RUN    = 5'b10111;
+
+    localparam logic [2:0] ST_RESET   = 3'b000;
+    localparam logic [2:0] ST_CHARGE  = 3'b001;
+    localparam logic [2:0] ST_GAP     = 3'b011;
+    localparam logic [2:0] ST_WEAK    = 3'b010;
+    localparam logic [2:0] ST_RUN     = 3'b110;
+
+    // Phase lengths in clock cycles
+    // RESET counts the two edges that the release takes through the
+    // synchroniser; the third edge after release enters CHARGE.
+    localparam int SYNC_CYCLES   = 2;
+    localparam int CHARGE_CYCLES = 16;
+    localparam int GAP_CYCLES    = 1;
+    localparam int WEAK_CYCLES   = 32;
+    localparam int RUN_FIRST     = SYNC_CYCLES + CHARGE_CYCLES + GAP_CYCLES + WEAK_CYCLES + 1;
+    localparam int RUN_CYCLES    = 8;
+
+    localparam real PERIOD  = 1000.0;
+    localparam real QUARTER = PERIOD / 4.0;
+    localparam real SETTLE  = 0.001;
+
+    localparam int MAX_MESSAGES = 30;
+
+    logic CLK;
+    logic RST_N;
+    wire  PUMP_EN, HOLD, WEAK, STRONG, READY;
+    wire  [4:0] outputs = {PUMP_EN, HOLD, WEAK, STRONG, READY};
+
+    int failures;
+    int checks;
+    int cases_done;
+    int edges_since_release;
+    logic [2:0] forced_code;
+
+    wv_seq dut (
+        .CLK     (CLK),
+        .RST_N   (RST_N),
+        .PUMP_EN (PUMP_EN),
+        .HOLD    (HOLD),
+        .WEAK    (WEAK),
+        .STRONG  (STRONG),
+        .READY   (READY)
+    );
+
+    // ------------------------------------------------------------------------
+    // Reporting
+    // ------------------------------------------------------------------------
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= MAX_MESSAGES)
+            $display("FAIL at %0.3f ns: %s", $realtime, message);
+        else if (failures == MAX_MESSAGES + 1)
+            $display("further failures not shown");
+    endtask
+
+    task automatic expect_outputs(input logic [4:0] expected, input string where);
+        checks++;
+        if (outputs !== expected)
+            fail($sformatf("%s: outputs %b, expected %b", where, outputs, expected));
+    endtask
+
+    function automatic string phase_name(input logic [4:0] code);
+        case (code)
+            OUT_RESET:  return "RESET";
+            OUT_CHARGE: return "CHARGE";
+            OUT_GAP:    return "GAP";
+            OUT_WEAK:   return "WEAK";
+            OUT_RUN:    return "RUN";
+            default:    return $sformatf("%b", code);
+        endcase
+    endfunction
+
+    function automatic logic [4:0] expected_after(input int edges);
+        if (edges <= SYNC_CYCLES)
+            return OUT_RESET;
+        if (edges <= SYNC_CYCLES + CHARGE_CYCLES)
+            return OUT_CHARGE;
+        if (edges <= SYNC_CYCLES + CHARGE_CYCLES + GAP_CYCLES)
+            return OUT_GAP;
+        if (edges < RUN_FIRST)
+            return OUT_WEAK;
+        return OUT_RUN;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Checks on every change
+    // ------------------------------------------------------------------------
+    // Each check runs 1 ps after a change, once every zero-delay update of
+    // that instant has settled. The bench never moves two inputs within 1 ps.
+
+    always @(PUMP_EN, HOLD, WEAK, STRONG, READY, RST_N, dut.state) begin
+        #(SETTLE);
+        check_decode();
+    end
+
+    task automatic check_decode();
+        logic [2:0] state;
+        state = dut.state;
+        checks++;
+        if ($isunknown(outputs))
+            fail($sformatf("unknown output %b", outputs));
+        if (HOLD === 1'b1 && (WEAK === 1'b1 || STRONG === 1'b1))
+            fail($sformatf("HOLD with a bulk switch, outputs %b, state %b", outputs, state));
+        if (READY !== (state === ST_RUN))
+            fail($sformatf("READY %b in state %b", READY, state));
+        if (RST_N === 1'b0) begin
+            if (outputs !== OUT_RESET)
+                fail($sformatf("outputs %b under reset, expected %b", outputs, OUT_RESET));
+        end else begin
+            case (state)
+                ST_RESET:  if (outputs !== OUT_RESET)  fail($sformatf("outputs %b in RESET", outputs));
+                ST_CHARGE: if (outputs !== OUT_CHARGE) fail($sformatf("outputs %b in CHARGE", outputs));
+                ST_GAP:    if (outputs !== OUT_GAP)    fail($sformatf("outputs %b in GAP", outputs));
+                ST_WEAK:   if (outputs !== OUT_WEAK)   fail($sformatf("outputs %b in WEAK", outputs));
+                ST_RUN:    if (outputs !== OUT_RUN)    fail($sformatf("outputs %b in RUN", outputs));
+                default:
+                    if ({WEAK, STRONG, READY} !== 3'b000)
+                        fail($sformatf("outputs %b in unused state %b", outputs, state));
+            endcase
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+    // A cycle is a rising edge a quarter period in, a sample at the half, and
+    // a falling edge at three quarters. RST_N moves only between cycles or,
+    // with the clock held high, at the half.
+
+    task automatic clock_cycle(output logic [4:0] sample);
+        #(QUARTER) CLK = 1'b1;
+        edges_since_release++;
+        #(QUARTER) sample = outputs;
+        #(QUARTER) CLK = 1'b0;
+        #(QUARTER);
+    endtask
+
+    task automatic advance(input int cycles, input string label);
+        logic [4:0] sample;
+        repeat (cycles) begin
+            clock_cycle(sample);
+            checks++;
+            if (sample !== expected_after(edges_since_release))
+                fail($sformatf("%s: edge %0d after release gave %s, expected %s", label,
+                               edges_since_release, phase_name(sample),
+                               phase_name(expected_after(edges_since_release))));
+        end
+    endtask
+
+    task automatic release_reset();
+        RST_N = 1'b1;
+        edges_since_release = 0;
+        #(SETTLE) expect_outputs(OUT_RESET, "at release");
+    endtask
+
+    // Asserts RST_N and holds it for four periods. Mode 0 keeps the clock
+    // running, mode 1 stops it low and mode 2 stops it high.
+    task automatic assert_reset(input int mode, input string label);
+        logic [4:0] sample;
+        if (mode == 2) begin
+            #(QUARTER) CLK = 1'b1;
+            #(QUARTER);
+        end
+        RST_N = 1'b0;
+        #(SETTLE);
+        checks++;
+        if (HOLD !== 1'b1)
+            fail($sformatf("%s: HOLD %b at once after RST_N fell", label, HOLD));
+        expect_outputs(OUT_RESET, {label, ", at once after RST_N fell"});
+        if (mode == 0) begin
+            #(PERIOD - SETTLE);
+            repeat (4) begin
+                clock_cycle(sample);
+                checks++;
+                if (sample !== OUT_RESET)
+                    fail($sformatf("%s: %s under reset with the clock running", label,
+                                   phase_name(sample)));
+            end
+        end else begin
+            #(4.0 * PERIOD);
+            expect_outputs(OUT_RESET, {label, ", under reset with the clock stopped"});
+        end
+    endtask
+
+    // Releases RST_N in the given clock mode and checks the whole sequence by
+    // the counted length of each phase. With the clock stopped the outputs
+    // must stay in RESET until it restarts.
+    task automatic check_sequence(input int mode, input string label);
+        logic [4:0] sample;
+        logic [4:0] codes   [0:15];
+        int         lengths [0:15];
+        int         phases;
+        logic [4:0] run_count;
+
+        release_reset();
+        if (mode != 0) begin
+            #(3.0 * PERIOD);
+            expect_outputs(OUT_RESET, {label, ", released with the clock stopped"});
+            if (mode == 2) begin
+                #(QUARTER) CLK = 1'b0;
+                #(3.0 * QUARTER);
+            end
+        end
+
+        phases = 0;
+        repeat (RUN_FIRST - 1 + RUN_CYCLES) begin
+            clock_cycle(sample);
+            if (phases > 0 && codes[phases - 1] === sample)
+                lengths[phases - 1]++;
+            else if (phases < 16) begin
+                codes[phases] = sample;
+                lengths[phases] = 1;
+                phases++;
+            end
+            if (sample === OUT_RUN) begin
+                if (lengths[phases - 1] == 1)
+                    run_count = dut.count;
+                else if (dut.count !== run_count)
+                    fail($sformatf("%s: counter moved in RUN", label));
+            end
+        end
+
+        checks++;
+        if (phases != 5
+            || codes[0] !== OUT_RESET  || lengths[0] != SYNC_CYCLES
+            || codes[1] !== OUT_CHARGE || lengths[1] != CHARGE_CYCLES
+            || codes[2] !== OUT_GAP    || lengths[2] != GAP_CYCLES
+            || codes[3] !== OUT_WEAK   || lengths[3] != WEAK_CYCLES
+            || codes[4] !== OUT_RUN    || lengths[4] != RUN_CYCLES) begin
+            fail($sformatf("%s: sequence after release", label));
+            for (int index = 0; index < phases; index++)
+                $display("    %-7s %0d cycles", phase_name(codes[index]), lengths[index]);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Unused state codes
+    // ------------------------------------------------------------------------
+    // The code is forced onto the state register between edges and released
+    // at once, so the register keeps it until the next edge.
+
+    task automatic check_unused(input logic [2:0] code, input int context_edges,
+                                input bit reset_in_code);
+        logic [4:0] sample;
+        string      label;
+        label = $sformatf("unused code %b after %0d edges", code, context_edges);
+
+        assert_reset(0, {label, ", preparation"});
+        release_reset();
+        advance(context_edges, label);
+        forced_code = code;
+        force dut.state = forced_code;
+        #(SETTLE) release dut.state;
+        #(SETTLE);
+        checks++;
+        if (dut.state !== code)
+            fail($sformatf("%s: state did not take the code", label));
+
+        if (reset_in_code) begin
+            assert_reset(1, {label, ", reset"});
+            return;
+        end
+
+        clock_cycle(sample);
+        checks++;
+        if (dut.state !== ST_RESET || sample !== OUT_RESET)
+            fail($sformatf("%s: next state %b, outputs %s", label, dut.state, phase_name(sample)));
+        clock_cycle(sample);
+        checks++;
+        if (dut.state !== ST_CHARGE || sample !== OUT_CHARGE)
+            fail($sformatf("%s: second state %b, outputs %s", label, dut.state, phase_name(sample)));
+
+        // The counter keeps its value through the recovery, so CHARGE can be
+        // shorter or longer than 16 cycles here. Only the arrival in RUN is
+        // checked.
+        begin
+            int cycles;
+            cycles = 0;
+            while (READY !== 1'b1 && cycles < 2 * RUN_FIRST) begin
+                clock_cycle(sample);
+                cycles++;
+            end
+            checks++;
+            if (READY !== 1'b1)
+                fail($sformatf("%s: RUN not reached after recovery", label));
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Test sequence
+    // ------------------------------------------------------------------------
+
+    localparam int STOPS = 12;
+    localparam int CASES_PLANNED = 2 + 3 * STOPS + 3 * 3 + 3;
+
+    int stop_edges [0:STOPS-1];
+
+    initial begin
+        string label;
+        stop_edges = '{0, 1, 2, 3, 10, 18, 19, 20, 36, 51, 52, 58};
+        failures = 0;
+        checks = 0;
+        cases_done = 0;
+        edges_since_release = 0;
+        CLK = 1'b0;
+
+        // Power-up with no clock
+        // RST_N is low from the first nanosecond and the clock has not
+        // started, so HOLD must be asserted from the gates alone.
+        #(1.0) RST_N = 1'b0;
+        #(SETTLE);
+        checks++;
+        if (HOLD !== 1'b1)
+            fail($sformatf("HOLD %b at power-up with no clock", HOLD));
+        #(4.0 * PERIOD);
+        expect_outputs(OUT_RESET, "power-up with no clock");
+        cases_done++;
+
+        // First sequence
+        check_sequence(0, "first sequence");
+        cases_done++;
+
+        // Reset in every phase
+        // Each stop is a number of edges after release. Mode 0 keeps the
+        // clock running through reset, modes 1 and 2 stop it low and high.
+        for (int mode = 0; mode < 3; mode++) begin
+            for (int stop = 0; stop < STOPS; stop++) begin
+                label = $sformatf("reset in mode %0d after %0d edges", mode, stop_edges[stop]);
+                assert_reset(0, {label, ", preparation"});
+                release_reset();
+                advance(stop_edges[stop], label);
+                assert_reset(mode, label);
+                check_sequence(mode, label);
+                cases_done++;
+            end
+        end
+
+        // Unused state codes from CHARGE, WEAK and RUN
+        for (int code = 4; code < 8; code++) begin
+            if (code == ST_RUN)
+                continue;
+            check_unused(code[2:0], 10, 1'b0);
+            cases_done++;
+            check_unused(code[2:0], 30, 1'b0);
+            cases_done++;
+            check_unused(code[2:0], 60, 1'b0);
+            cases_done++;
+        end
+
+        // Reset while in an unused code, with no clock
+        for (int code = 4; code < 8; code++) begin
+            if (code == ST_RUN)
+                continue;
+            check_unused(code[2:0], 60, 1'b1);
+            cases_done++;
+        end
+
+        checks++;
+        if (cases_done != CASES_PLANNED)
+            fail($sformatf("%0d of %0d cases ran", cases_done, CASES_PLANNED));
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Time-out
+    initial begin
+        #(2.0e7);
+        fail("time-out");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
