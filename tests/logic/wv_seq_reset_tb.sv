@@ -1,0 +1,142 @@
+// ============================================================================
+// wv_seq_reset_tb.sv   Reset test of the sequencer from unknown registers
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module wv_seq_reset_tb;
+
+    localparam int  COPIES  = 4;
+    localparam real PERIOD  = 1000.0;
+    localparam real SETTLE  = 0.001;
+
+    // Settling time after RST_N falls
+    // Every cell model of the kit delays by 1 ns, and the deepest path from
+    // RST_N to an output passes a flip-flop and three gates.
+    localparam real RESET_DELAY = 20.0;
+
+    localparam int  RUN_EDGES = 70;
+
+    // Copies of the sequencer
+    // 0: clock running from the start, RST_N high, then low between edges
+    // 1: clock stopped low, RST_N unknown, then low
+    // 2: clock stopped high, RST_N unknown, then low
+    // 3: clock undriven, RST_N unknown, then low and never released
+    logic [COPIES-1:0] clk;
+    logic [COPIES-1:0] rst_n;
+    wire  [COPIES-1:0] pump_en, hold, weak_on, strong_on, ready;
+
+    bit   [COPIES-1:0] watched = 0;
+    bit   [COPIES-1:0] reached_run = 0;
+    int   unknown_bits = 0;
+    int   samples = 0;
+    int   failures = 0;
+
+    for (genvar copy = 0; copy < COPIES; copy++) begin : copies
+        wv_seq dut (
+            .CLK     (clk[copy]),
+            .RST_N   (rst_n[copy]),
+            .PUMP_EN (pump_en[copy]),
+            .HOLD    (hold[copy]),
+            .WEAK    (weak_on[copy]),
+            .STRONG  (strong_on[copy]),
+            .READY   (ready[copy])
+        );
+
+        wire [4:0] outputs = {pump_en[copy], hold[copy], weak_on[copy], strong_on[copy], ready[copy]};
+
+        // Unknown bits on every change
+        always @(outputs) begin
+            #(SETTLE);
+            if (watched[copy])
+                count_unknown(copy, outputs);
+        end
+    end
+
+    task automatic count_unknown(input int copy, input logic [4:0] outputs);
+        int found;
+        found = 0;
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            if ($isunknown(outputs[bit_index]))
+                found++;
+        samples++;
+        if (found > 0)
+            $display("copy %0d at %0.3f ns: outputs %b", copy, $realtime, outputs);
+        unknown_bits += found;
+    endtask
+
+    function automatic logic [4:0] outputs_of(input int copy);
+        return {pump_en[copy], hold[copy], weak_on[copy], strong_on[copy], ready[copy]};
+    endfunction
+
+    // Periodic samples
+    // Outputs that never change after reset are still counted.
+    always #(PERIOD / 4.0) begin
+        for (int copy = 0; copy < COPIES; copy++) begin
+            if (watched[copy])
+                count_unknown(copy, outputs_of(copy));
+            if (ready[copy] === 1'b1)
+                reached_run[copy] = 1'b1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+
+    // Running clock of copy 0
+    initial begin
+        clk[0] = 1'b0;
+        forever #(PERIOD / 2.0) clk[0] = ~clk[0];
+    end
+
+    // Copy 0
+    initial begin
+        rst_n[0] = 1'b1;
+        #(3.25 * PERIOD) rst_n[0] = 1'b0;
+        #(RESET_DELAY) watched[0] = 1'b1;
+        #(10.0 * PERIOD) rst_n[0] = 1'b1;
+    end
+
+    // Copies 1 to 3
+    // Copies 1 and 2 are released with their clock still stopped, and their
+    // clock is started later to run the sequence through to RUN.
+    initial begin
+        clk[1] = 1'b0;
+        clk[2] = 1'b1;
+        clk[3] = 1'bz;
+        rst_n[3:1] = 'x;
+        #(10.0) rst_n[3:1] = '0;
+        #(RESET_DELAY) watched[3:1] = '1;
+        #(10.0 * PERIOD) rst_n[2:1] = '1;
+        #(3.0 * PERIOD);
+        fork
+            repeat (2 * RUN_EDGES) #(PERIOD / 2.0) clk[1] = ~clk[1];
+            repeat (2 * RUN_EDGES) #(PERIOD / 2.0) clk[2] = ~clk[2];
+        join
+    end
+
+    // End of test
+    initial begin
+        #(20.0 * PERIOD + RUN_EDGES * PERIOD);
+        if (samples == 0) begin
+            $display("no output was sampled");
+            failures++;
+        end
+        for (int copy = 0; copy < 3; copy++) begin
+            if (!reached_run[copy]) begin
+                $display("copy %0d did not reach RUN after reset", copy);
+                failures++;
+            end
+        end
+        if (hold[3] !== 1'b1 || ready[3] !== 1'b0) begin
+            $display("copy 3 left reset with no clock");
+            failures++;
+        end
+        $display("samples = %0d", samples);
+        $display("unknown_bits = %0d", unknown_bits);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
