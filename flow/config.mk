@@ -18,7 +18,7 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
 # The core is sized for two straps of each power grid layer, not for the
-# cells, which fill about a fifth of it.
+# cells, which fill about a quarter of it.
 export DIE_AREA        = 0 0 60 60
 export CORE_AREA       = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY   = 0.5

@@ -33,11 +33,17 @@ export WV_REPORTS=$work/reports/sky130hd/wv_seq/base
 [ -s "$WV_RESULTS/6_final.odb" ] || die "no 6_final.odb"
 
 # Routing violations
-# The router writes one entry per violation, each starting with a
-# "violation type" line, and leaves the report empty when none is left.
+# The router's report holds one "violation type" entry per violation. Its
+# metrics give the same count, and the larger of the two is taken.
 drc_report=$WV_REPORTS/5_route_drc.rpt
+drc_metrics=$work/logs/sky130hd/wv_seq/base/5_2_route.json
 [ -f "$drc_report" ] || die "no $drc_report"
+[ -f "$drc_metrics" ] || die "no $drc_metrics"
 drc=$(grep -c 'violation type' "$drc_report")
+drc_metric=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
+    "$drc_metrics") || die "no routing violation count in $drc_metrics"
+[[ $drc_metric =~ ^[0-9]+$ ]] || die "routing violation count '$drc_metric' is not a number"
+[ "$drc_metric" -gt "$drc" ] && drc=$drc_metric
 
 # Timing and antennas on the final database
 openroad -exit -no_init -threads "$cores" "$root/flow/wv_seq_timing.tcl" >"$work/timing.log" 2>&1 \
@@ -56,7 +62,10 @@ hold=$(value hold_slack_ns)
 [ -n "$setup" ]    || die "no setup slack in $work/timing.log"
 [ -n "$hold" ]     || die "no hold slack in $work/timing.log"
 
-echo "routing violations: $drc, antenna violations: $antennas"
-echo "violations = $(( drc + antennas ))"
+# Slew, capacitance and fanout limits broken at any corner count as well.
+electrical=$(grep -c 'VIOLATED' "$WV_REPORTS/timing_electrical.rpt")
+
+echo "routing violations: $drc, antenna violations: $antennas, electrical violations: $electrical"
+echo "violations = $(( drc + antennas + electrical ))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

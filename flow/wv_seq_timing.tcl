@@ -39,6 +39,9 @@ proc slack_over {corners kind} {
     set worst ""
     foreach corner $corners {
         set slack [worst_slack -$kind -corner $corner]
+        if {$slack > 1e6} {
+            error "no $kind path is timed at $corner"
+        }
         puts [format "%-8s %-4s slack %10.3f ns" $corner $kind $slack]
         if {$worst eq "" || $slack < $worst} {
             set worst $slack

@@ -11,8 +11,8 @@ module wv_seq_reset_tb;
     localparam real SETTLE  = 0.001;
 
     // Settling time after RST_N falls
-    // Every cell model of the kit delays by 1 ns, and the deepest path from
-    // RST_N to an output passes a flip-flop and three gates.
+    // With UNIT_DELAY each cell model of the kit delays by 1 ns, and the
+    // deepest path from RST_N to an output passes a flip-flop and three gates.
     localparam real RESET_DELAY = 20.0;
 
     localparam int  RUN_EDGES = 70;
@@ -60,7 +60,7 @@ module wv_seq_reset_tb;
             if ($isunknown(outputs[bit_index]))
                 found++;
         samples++;
-        if (found > 0)
+        if (found > 0 && unknown_bits < 20)
             $display("copy %0d at %0.3f ns: outputs %b", copy, $realtime, outputs);
         unknown_bits += found;
     endtask
@@ -100,13 +100,20 @@ module wv_seq_reset_tb;
 
     // Copies 1 to 3
     // Copies 1 and 2 are released with their clock still stopped, and their
-    // clock is started later to run the sequence through to RUN.
+    // clock is started later to run the sequence through to RUN. PUMP_EN
+    // depends on the state alone, so it shows that the registers start
+    // unknown.
     initial begin
         clk[1] = 1'b0;
         clk[2] = 1'b1;
         clk[3] = 1'bz;
         rst_n[3:1] = 'x;
-        #(10.0) rst_n[3:1] = '0;
+        #(5.0);
+        if (pump_en[3:1] !== 3'bxxx) begin
+            $display("registers did not start unknown, PUMP_EN %b", pump_en[3:1]);
+            failures++;
+        end
+        #(5.0) rst_n[3:1] = '0;
         #(RESET_DELAY) watched[3:1] = '1;
         #(10.0 * PERIOD) rst_n[2:1] = '1;
         #(3.0 * PERIOD);

@@ -44,6 +44,7 @@ module wv_seq_tb;
     int checks;
     int cases_done;
     int edges_since_release;
+    bit armed;
     logic [2:0] forced_code;
 
     wv_seq dut (
@@ -102,10 +103,12 @@ module wv_seq_tb;
     // ------------------------------------------------------------------------
     // Each check runs 1 ps after a change, once every zero-delay update of
     // that instant has settled. The bench never moves two inputs within 1 ps.
+    // Checks start with the first assertion of RST_N.
 
     always @(PUMP_EN, HOLD, WEAK, STRONG, READY, RST_N, dut.state) begin
         #(SETTLE);
-        check_decode();
+        if (armed)
+            check_decode();
     end
 
     task automatic check_decode();
@@ -174,6 +177,7 @@ module wv_seq_tb;
         logic [4:0] sample;
         if (mode == 2) begin
             #(QUARTER) CLK = 1'b1;
+            edges_since_release++;
             #(QUARTER);
         end
         RST_N = 1'b0;
@@ -306,13 +310,16 @@ module wv_seq_tb;
     // ------------------------------------------------------------------------
 
     localparam int STOPS = 12;
-    localparam int CASES_PLANNED = 2 + 3 * STOPS + 3 * 3 + 3;
+    localparam int CONTEXTS = 4;
+    localparam int CASES_PLANNED = 2 + 3 * STOPS + 3 * CONTEXTS + 3;
 
     int stop_edges [0:STOPS-1];
+    int context_edges [0:CONTEXTS-1];
 
     initial begin
         string label;
         stop_edges = '{0, 1, 2, 3, 10, 18, 19, 20, 36, 51, 52, 58};
+        context_edges = '{10, 19, 30, 60};
         failures = 0;
         checks = 0;
         cases_done = 0;
@@ -323,6 +330,7 @@ module wv_seq_tb;
         // RST_N is low from the first nanosecond and the clock has not
         // started, so HOLD must be asserted from the gates alone.
         #(1.0) RST_N = 1'b0;
+        armed = 1'b1;
         #(SETTLE);
         checks++;
         if (HOLD !== 1'b1)
@@ -350,16 +358,14 @@ module wv_seq_tb;
             end
         end
 
-        // Unused state codes from CHARGE, WEAK and RUN
+        // Unused state codes from CHARGE, GAP, WEAK and RUN
         for (int code = 4; code < 8; code++) begin
             if (code == ST_RUN)
                 continue;
-            check_unused(code[2:0], 10, 1'b0);
-            cases_done++;
-            check_unused(code[2:0], 30, 1'b0);
-            cases_done++;
-            check_unused(code[2:0], 60, 1'b0);
-            cases_done++;
+            for (int index = 0; index < CONTEXTS; index++) begin
+                check_unused(code[2:0], context_edges[index], 1'b0);
+                cases_done++;
+            end
         end
 
         // Reset while in an unused code, with no clock
