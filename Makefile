@@ -14,7 +14,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all netlist seq models layout picture crossings mismatch sim test clean
+.PHONY: all netlist seq models layout picture crossings mismatch sim logic flow test clean
 
 all: netlist seq models layout
 
@@ -69,6 +69,14 @@ crossings: netlist models
 mismatch: all
 	signoff sim benches/mismatch.toml load -j 2 --out build/mismatch; \
 	  status=$$?; python3 scripts/mismatch_table.py build/mismatch || status=1; exit $$status
+
+# sequencer bench and reset test in Icarus
+logic: seq
+	scripts/logic_bench.sh
+
+# sequencer through the stock OpenROAD flow
+flow:
+	flow/wv_seq.sh
 
 # main job: the start-up bench at one corner
 sim: all

@@ -189,3 +189,16 @@ another net, and each W and L from 0.1 to 10 times, found no slip that a step fl
 shifter still works from 0 V to -1.98 V, because a 1 V step gives the latch device at most
 about 1 V of drive against a pull-up at full drive. The planted shifter fault (latch source on
 GND) therefore acts through the level once a step takes VNEG below about -1.2 V.
+
+13 Sequencer decode and its planted fault
+-----------------------------------------
+
+The first run of the logic bench failed ten checks with READY high in the unused code 111,
+because STRONG was decoded from bits 2 and 1 alone. STRONG now takes all three bits, and the
+gate netlist stays at 34 cells (design review, R15).
+
+A planted fault that decodes HOLD from the state flip-flops instead of from RST_N cannot be
+told apart in Icarus, because the state flip-flops reset in the same instant as the gates
+switch. The planted logic fault is therefore a state register that resets synchronously,
+the case of the review's R4. With the clock stopped it leaves the outputs unknown or in their
+last state, and it fails both the bench and the reset test.

@@ -149,4 +149,45 @@ first finding withdrew it, and the later ones bound any future deep n-well switc
      - CHARGE of 48 cycles is shorter than the slowest ramp, and a shared terminal count
        would double WEAK.
      - Moot with R10. CHARGE, GAP and WEAK keep their lengths.
-     - logic bench, not built yet (signoff/pending)
+     - logic bench, logic.failures (the lengths 16, 1 and 32 are counted)
+
+3 Findings of the Logic Bench
+-----------------------------
+
+The self-checking bench of the sequencer forces every unused state code between clock edges
+and asserts RST_N in every phase with the clock running and stopped. The findings below came
+from its runs and from reading the gate netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - R15
+     - major
+     - The state register upset to the unused code 111 with RST_N high. STRONG was decoded
+       from bits 2 and 1 alone, so STRONG and READY rose until the next edge returned the
+       state to RESET, and a single upset from GAP (011) would have closed the strong switch
+       without the weak stage.
+     - STRONG (and READY with it) is decoded from all three bits. Reachable steps change one
+       bit at a time, so the decode adds no glitch there.
+     - logic bench, logic.failures (READY only in RUN, every unused code)
+   * - R16
+     - minor
+     - The state register recovers from an unused code with the counter at any value, so
+       the first CHARGE after that recovery lasts 1 to 32 cycles instead of 16.
+     - No fix. Only an upset reaches it, and the start-up still ends in RUN with the hold
+       and weak stages in order. Clearing the count in RESET would cure it.
+     - logic bench, which checks that RUN is reached after each unused code
+   * - R17
+     - minor
+     - RST_N asserted from WEAK or RUN at gate level. HOLD rises about one gate delay before
+       WEAK falls, and STRONG falls only after the flip-flop's reset delay, so hold and a bulk
+       switch overlap for a few hundred picoseconds ahead of the level shifters.
+     - No fix. The overlap joins VNEG to ground through about 1.1 kohm for nanoseconds, under
+       1 pC against about 400 pC on the output capacitor.
+     - none, since the RTL bench cannot show gate delays
