@@ -1,0 +1,343 @@
+#------------------------------------------------------------
+# netlists.py   Block decks and whole-circuit deck of the model
+#------------------------------------------------------------
+"""Write the ngspice decks from which the model takes its parameters.
+
+The blocks are cut from netlist/wilvane.spice, so that the decks follow
+the top level as it is instantiated there. Every deck includes the
+corner header and the cells netlist that signoff hands to the command.
+"""
+import re
+from pathlib import Path
+
+from model.measure import MeasureError, spice_number
+
+CELLS = ("wv_core", "wv_ls", "wv_cfly", "wv_cout")
+OUT_OF_SLICE = ("wv_seq", "wv_cfly", "wv_cout")
+
+# test currents, in the direction that each switch carries in its phase
+SWITCH_TEST = 100e-6
+BULK_TEST = 40e-6
+
+STATIC_STOP = 300e-9
+RAMP = (50e-9, 150e-9)
+
+
+#------------------------------------------------------------
+# Project files
+#------------------------------------------------------------
+def _lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no file {path}")
+    return path.read_text().splitlines()
+
+
+def _absolute_include(line, folder):
+    match = re.match(r"^\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+    if not match:
+        return line
+    target = Path(match[1])
+    if not target.is_absolute():
+        target = (Path(folder) / target).resolve()
+    return f".include {target}"
+
+
+def top_subckt(root):
+    """Ports and body lines of the wilvane subcircuit."""
+    lines = _lines(Path(root) / "netlist/wilvane.spice")
+    start = next((n for n, line in enumerate(lines)
+                  if line.lower().startswith(".subckt wilvane ")), None)
+    stop = next((n for n, line in enumerate(lines)
+                 if line.lower().startswith(".ends")), None)
+    if start is None or stop is None or stop < start:
+        raise MeasureError("netlist/wilvane.spice holds no wilvane subcircuit")
+    return lines[start].split()[2:], lines[start + 1:stop]
+
+
+def instances(body, subckt):
+    """Instance lines of one subcircuit type, as token lists."""
+    found = []
+    for line in body:
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        names = [token for token in tokens if "=" not in token]
+        if names[-1] == subckt:
+            found.append(tokens)
+    return found
+
+
+def top_copy(root):
+    """netlist/wilvane.spice without the cells' own includes, other paths absolute."""
+    folder = Path(root) / "netlist"
+    kept = []
+    for line in _lines(folder / "wilvane.spice"):
+        match = re.match(r"^\.include\s+(\S+)", line.strip(), re.IGNORECASE)
+        if match and Path(match[1]).stem in CELLS:
+            continue
+        kept.append(_absolute_include(line, folder))
+    return "\n".join(kept) + "\n"
+
+
+def load_deck(root, header, cells, top):
+    """benches/load.sp, its top-level include replaced by the corner's files."""
+    folder = Path(root) / "benches"
+    out, replaced = [], False
+    for line in _lines(folder / "load.sp"):
+        if re.match(r"^\.include\s+\S*wilvane\.spice\s*$", line.strip(), re.IGNORECASE):
+            out += [f".include {header}", f".include {cells}", f".include {top}"]
+            replaced = True
+        else:
+            out.append(_absolute_include(line, folder))
+    if not replaced:
+        raise MeasureError("benches/load.sp does not include wilvane.spice")
+    return "\n".join(out) + "\n"
+
+
+def load_conditions(root):
+    """Clock and well load of benches/load.sp: period, edges and diode area."""
+    lines = _lines(Path(root) / "benches/load.sp")
+    clock = next((line for line in lines if line.lower().startswith("vclk")), None)
+    load = next((line for line in lines if line.lower().startswith("xload")), None)
+    if clock is None or load is None:
+        raise MeasureError("benches/load.sp has no vclk or xload line")
+    match = re.search(r"pulse\s*\(([^)]*)\)", clock, re.IGNORECASE)
+    if not match:
+        raise MeasureError("the clock of benches/load.sp is not a pulse")
+    fields = match[1].split()
+    if len(fields) != 7:
+        raise MeasureError("the clock pulse of benches/load.sp needs seven fields")
+    delay, rise, fall, width, period = (spice_number(field) for field in fields[2:])
+    area = re.search(r"\barea=(\S+)", load)
+    if not area:
+        raise MeasureError("the well load of benches/load.sp has no area")
+    return {"delay": delay, "rise": rise, "fall": fall, "width": width,
+            "period": period, "load_area": spice_number(area[1])}
+
+
+#------------------------------------------------------------
+# Common parts
+#------------------------------------------------------------
+def preamble(title, root, header, cells):
+    root = Path(root).resolve()
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {cells}",
+        f".include {root}/netlist/wireloads.spice",
+        f".include {root}/netlist/pwells.spice",
+        f".include {root}/benches/load.inc",
+        "",
+    ])
+
+
+def slice_subckt(root):
+    """The top level without the sequencer and the MIM arrays.
+
+    Its ports are the nets that the sequencer and the arrays would reach.
+    """
+    ports, body = top_subckt(root)
+    kept = [line for line in body
+            if line.split() and not line.startswith("*") and line.split()[-1] not in OUT_OF_SLICE]
+    text = "\n".join(kept)
+    for net in ("pump_en", "hold", "weak", "strong", "vneg", "cfp", "cfm"):
+        if not re.search(rf"\b{net}\b", text):
+            raise MeasureError(f"net {net} is not in the wilvane subcircuit")
+    for port in ("VDD", "GND", "CLK", "VOUT"):
+        if port not in ports:
+            raise MeasureError(f"port {port} is not on the wilvane subcircuit")
+    return "\n".join([
+        "* wilvane without its sequencer and MIM arrays",
+        ".subckt model_slice VDD GND CLK pump_en hold weak strong VOUT vneg cfp cfm",
+        text,
+        ".ends model_slice",
+        "",
+    ])
+
+
+#------------------------------------------------------------
+# Copies
+#------------------------------------------------------------
+# Sources are stepped through the grid with alter, since a reset would
+# parse the kit's devices again, which costs more than the analysis.
+def supply(name, vdd, vneg, alters):
+    alters += [f"alter vsup_{name} dc = {{vdd:.4g}}", f"alter vneg_{name} dc = {{vneg:.4g}}"]
+    return "\n".join([
+        f"vsup_{name} vs_{name} 0 {vdd:.4g}",
+        f"rsup_{name} vs_{name} vd_{name} 1",
+        f"cdec_{name} vd_{name} 0 10n",
+        f"vneg_{name} vn_{name} 0 {vneg:.4g}",
+    ])
+
+
+def run_levels(name):
+    """The sequencer's RUN levels through 1 kohm: hold low, weak and strong high."""
+    return "\n".join([
+        f"ren_{name} vd_{name} en_{name} 1k",
+        f"rhd_{name} 0 hd_{name} 1k",
+        f"rwk_{name} vd_{name} wk_{name} 1k",
+        f"rst_{name} vd_{name} st_{name} 1k",
+    ])
+
+
+def slice_instance(name):
+    return (f"x_{name} vd_{name} 0 ck_{name} en_{name} hd_{name} wk_{name} st_{name} "
+            f"vo_{name} vn_{name} cfp_{name} cfm_{name} model_slice")
+
+
+def held_clock(name, phase, vdd, alters):
+    if phase == "b":
+        alters.append(f"alter vclk_{name} dc = {{vdd:.4g}}")
+    return "\n".join([f"vclk_{name} cks_{name} 0 {0 if phase == 'a' else vdd:.4g}",
+                      f"rclk_{name} cks_{name} ck_{name} 1k"])
+
+
+def well_load(name, area):
+    return f"xload_{name} vo_{name} vd_{name} 0 wv_load area={area:g} iload=0"
+
+
+def gate_vectors(name, instance="x_{name}.xcore"):
+    path = instance.format(name=name)
+    return [f"v({path}.{gate})" for gate in ("g1n", "g2", "g3", "g4")]
+
+
+def grid_control(analysis, grid, alters, table, vectors):
+    """One run of the analysis at each (supply, VNEG) point, one table each."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(vectors)]
+    for index, (vdd, vneg) in enumerate(grid):
+        lines += [alter.format(vdd=vdd, vneg=vneg) for alter in alters]
+        lines += [analysis, f"wrdata {table.format(index=index)} " + " ".join(vectors),
+                  "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+#------------------------------------------------------------
+# Static deck
+#------------------------------------------------------------
+def static_deck(root, header, cells, grid, table):
+    """Switch resistances, leakage into VNEG and the CFM parasitic.
+
+    Each copy is settled by an operating point and a short transient with
+    CLK held, so that one phase conducts and the non-overlap latches hold.
+    The CFM copy holds S3 and S4 off and ramps CFM from 0 V to VNEG.
+    """
+    conditions = load_conditions(root)
+    _, body = top_subckt(root)
+    cfm_wire = next((tokens for tokens in instances(body, "wv_wire") if "cfm" in tokens[1:3]), None)
+    if cfm_wire is None:
+        raise MeasureError("no wire on cfm in the wilvane subcircuit")
+    wire_params = " ".join(token for token in cfm_wire if "=" in token)
+    vdd, vneg = grid[0]
+    alters = []
+    parts = [preamble("Model parameters: switches, leakage, CFM parasitic", root, header, cells),
+             ".option klu", slice_subckt(root)]
+    vectors = []
+
+    # switches, with test currents in each phase's direction
+    for phase in ("a", "b"):
+        name = f"s{phase}"
+        tests = ([f"is1_{name} cfp_{name} 0 {SWITCH_TEST:g}",
+                  f"is3_{name} vd_{name} cfm_{name} {SWITCH_TEST:g}"] if phase == "a" else
+                 [f"is2_{name} vd_{name} cfp_{name} {SWITCH_TEST:g}",
+                  f"is4_{name} cfm_{name} 0 {SWITCH_TEST:g}"])
+        parts += [f"* switches, phase {phase.upper()}", supply(name, vdd, vneg, alters),
+                  held_clock(name, phase, vdd, alters), run_levels(name), slice_instance(name),
+                  *tests, f"isb_{name} 0 vo_{name} {BULK_TEST:g}", ""]
+        vectors += [f"v(vd_{name})", f"v(cfp_{name})", f"v(cfm_{name})", f"v(vo_{name})",
+                    f"v(vn_{name})"] + gate_vectors(name)
+
+    # leakage, with the well load and no test current
+    for phase in ("a", "b"):
+        name = f"l{phase}"
+        parts += [f"* leakage, phase {phase.upper()}", supply(name, vdd, vneg, alters),
+                  held_clock(name, phase, vdd, alters), run_levels(name), slice_instance(name),
+                  well_load(name, conditions["load_area"]), ""]
+        vectors += [f"i(vneg_{name})", f"i(vsup_{name})"]
+
+    # CFM parasitic
+    name = "c"
+    ramp = f"0 0 {RAMP[0]:g} 0 {RAMP[1]:g}"
+    alters.append(f"alter @vcfm_{name}[pwl] = [ {ramp} {{vneg:.4g}} ]")
+    parts += ["* CFM parasitic, S3 and S4 held off by their driver's inputs",
+              supply(name, vdd, vneg, alters),
+              f"rck_{name} 0 ck_{name} 1k",
+              f"ren_{name} vd_{name} en_{name} 1k",
+              f"rina_{name} vn_{name} ina_{name} 1k",
+              f"rinb_{name} vn_{name} inb_{name} 1k",
+              f"rhd_{name} vn_{name} hd_{name} 1k",
+              f"rwk_{name} vd_{name} wk_{name} 1k",
+              f"rst_{name} vd_{name} st_{name} 1k",
+              f"xcore_{name} ck_{name} en_{name} pa_{name} pb_{name} ina_{name} inb_{name} "
+              f"hd_{name} wk_{name} st_{name} cfpc_{name} cfmc_{name} vn_{name} vo_{name} "
+              f"vd_{name} 0 wv_core",
+              f"xwfm_{name} cfmc_{name} cfm_{name} 0 wv_wire {wire_params}",
+              f"vcfm_{name} cfm_{name} 0 pwl({ramp} {vneg:.4g})", ""]
+    vectors += [f"i(vcfm_{name})", f"v(vn_{name})"] + gate_vectors(name, "xcore_{name}")
+
+    parts.append(grid_control(f"tran 1n {STATIC_STOP:g}", grid, alters, table, vectors))
+    return "\n".join(parts), conditions
+
+
+#------------------------------------------------------------
+# Clocked deck
+#------------------------------------------------------------
+def clocked_deck(root, header, cells, grid, table):
+    """Drivers and shifters switching at the bench clock into a held VNEG.
+
+    The MIM arrays are left out, so the supply current is the drivers' and
+    shifters' own and the VNEG current is all that the pump must return.
+    """
+    c = load_conditions(root)
+    stop = c["delay"] + 2 * c["period"]
+    timing = f"{c['delay']:g} {c['rise']:g} {c['fall']:g} {c['width']:g} {c['period']:g}"
+    vdd, vneg = grid[0]
+    name = "k"
+    alters = [f"alter @vclk_{name}[pulse] = [ 0 {{vdd:.4g}} {timing} ]"]
+    parts = [preamble("Model parameters: drivers and shifters switching", root, header, cells),
+             ".option klu", slice_subckt(root),
+             "* drivers and shifters at the bench clock", supply(name, vdd, vneg, alters),
+             f"vclk_{name} cks_{name} 0 pulse(0 {vdd:.4g} {timing})",
+             f"rclk_{name} cks_{name} ck_{name} 1k",
+             run_levels(name), slice_instance(name), well_load(name, c["load_area"]), ""]
+    vectors = [f"i(vneg_{name})", f"i(vsup_{name})"] + gate_vectors(name)
+    parts.append(grid_control(f"tran 0.5n {stop:g}", grid, alters, table, vectors))
+    return "\n".join(parts), c
+
+
+#------------------------------------------------------------
+# Capacitance deck
+#------------------------------------------------------------
+def capacitance_deck(root, header, cells, vdd, biases, table, frequency):
+    """MIM arrays and the wells' junctions, by .ac at the bench clock.
+
+    The flying array sits at VDD, and each set of wells at one reverse bias.
+    """
+    conditions = load_conditions(root)
+    _, body = top_subckt(root)
+    wells = instances(body, "wv_pwell")
+    if not wells:
+        raise MeasureError("no p-well in the wilvane subcircuit")
+    parts = [preamble("Model parameters: capacitances", root, header, cells),
+             f"vfp cfp 0 dc {vdd:.4g} ac 1",
+             "vfm cfm 0 dc 0",
+             "xcfly cfp cfm 0 wv_cfly",
+             f"vout vneg 0 dc {-vdd:.4g} ac 1",
+             "xcout vneg 0 wv_cout", ""]
+    lets = [f"let c_fly = real(abs(imag(i(vfm)))) / (2 * pi * {frequency:g})",
+            f"let c_fly_all = real(abs(imag(i(vfp)))) / (2 * pi * {frequency:g})",
+            f"let c_out = real(abs(imag(i(vout)))) / (2 * pi * {frequency:g})"]
+    for k, bias in enumerate(biases):
+        parts.append(f"* wells at {bias:g} V reverse")
+        parts.append(f"vw{k} w{k} 0 dc {-bias:.4g} ac 1")
+        for tokens in wells:
+            params = " ".join(token for token in tokens if "=" in token)
+            parts.append(f"{tokens[0]}_{k} w{k} 0 wv_pwell {params}")
+        parts.append(f"xload_{k} w{k} 0 0 wv_load area={conditions['load_area']:g} iload=0")
+        lets.append(f"let c_well{k} = real(abs(imag(i(vw{k})))) / (2 * pi * {frequency:g})")
+    names = [let.split()[1] for let in lets]
+    parts += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"ac lin 1 {frequency:g} {frequency:g}", *lets,
+              f"wrdata {table} " + " ".join(names), ".endc", ".end", ""]
+    return "\n".join(parts), conditions
