@@ -62,17 +62,40 @@ def ripple_steps(i_load, i_edge, f, t_b, ct, cfly):
     return joined, alone
 
 
-def ripple(i_load, i_edge, f, t_b, ct, cfly):
-    """Peak-to-peak ripple. With tB = T/2 and no edge charge it is
-    (q/2)(1/Ct + 1/(Ct + Cfly)), q = Iload / f."""
-    return sum(ripple_steps(i_load, i_edge, f, t_b, ct, cfly))
+def ripple(i_load, i_edge, f, t_b, ct, cfly, r_b=0.0):
+    """Peak-to-peak ripple of W.
+
+    The two steps add up to (q/2)(1/Ct + 1/(Ct + Cfly)), q = Iload / f,
+    with tB = T/2 and no edge charge. With RB, the peak comes only once
+    the transfer has settled to within the load's slope, so the load has
+    already taken a slice a (1 + ln(jump / a)), a = Iload tau / (Ct + Cfly).
+    """
+    jump = sum(ripple_steps(i_load, i_edge, f, t_b, ct, cfly))
+    slice_ = i_load * r_b * cfly * ct / (cfly + ct) / (ct + cfly)
+    if slice_ <= 0:
+        return jump
+    if slice_ >= jump:
+        return 0.0
+    return jump - slice_ * (1 + math.log(jump / slice_))
 
 
 def mean_offset(joined, alone, f, t_b):
     """Mean of W over the period less its value at the end of phase B."""
     period = 1.0 / f
-    drop = (t_b * joined / 2 + (period - t_b) * (joined + alone / 2)) / period
-    return joined - drop
+    return (t_b * joined / 2 - (period - t_b) * alone / 2) / period
+
+
+def transfer_offset(i_load, r_b, cfly, ct, jump, f):
+    """Two effects of a finite Ct in phase B, which vanish as Ct grows.
+
+    The load's share from Cfly flows through RB, so W ends the phase below
+    Cfly's voltage by Iload RB Cfly / (Cfly + Ct). The jump of W at the
+    start of the phase takes the time constant RB of Cfly in series with
+    Ct, which costs the mean the jump times that time constant over T.
+    """
+    share = i_load * r_b * cfly / (cfly + ct)
+    tau = r_b * cfly * ct / (cfly + ct)
+    return -share - jump * tau * f
 
 
 #------------------------------------------------------------
@@ -160,7 +183,8 @@ class Pump:
             ct = self.cout + float(self.cwell(vdd + w))
             w_end = vdd - pump_resistance(self.cfly, f, r_a, t_a, r_b, t_b) * (i_load + i_vneg)
             joined, alone = ripple_steps(i_load, i_vneg, f, t_b, ct, self.cfly)
-            return w_end + mean_offset(joined, alone, f, t_b) - w
+            return (w_end + mean_offset(joined, alone, f, t_b)
+                    + transfer_offset(i_load, r_b, self.cfly, ct, joined + alone, f) - w)
 
         low, high = 1e-3, vdd
         if balance(low) <= 0:
@@ -181,7 +205,7 @@ class Pump:
             "r_slow": slow_limit(self.cfly, f), "r_fast": fast_limit(f, r_a, t_a, r_b, t_b),
             "r_a": r_a, "r_b": r_b, "t_a": t_a, "t_b": t_b,
             "settling_a": t_a / (r_a * self.cfly), "settling_b": t_b / (r_b * self.cfly),
-            "ct": ct, "ripple": ripple(i_load, i_vneg, f, t_b, ct, self.cfly),
+            "ct": ct, "ripple": ripple(i_load, i_vneg, f, t_b, ct, self.cfly, r_b),
             "i_vneg": i_vneg, "i_cfm": self.cm * w * f, "iq": i_q,
             "division": vdd * self.cfly / (self.cfly + self.cm),
             "eff": efficiency(vout, i_load, vdd, i_q),
