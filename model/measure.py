@@ -26,6 +26,7 @@ FAILURE_PATTERNS = [
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"singular matrix", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available or has zero length", re.IGNORECASE),
     re.compile(r"\bmeas\w*\b.*\bfailed\b", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
 ]

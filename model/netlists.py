@@ -19,8 +19,8 @@ OUT_OF_SLICE = ("wv_seq", "wv_cfly", "wv_cout")
 SWITCH_TEST = 100e-6
 BULK_TEST = 40e-6
 
-STATIC_STOP = 300e-9
-RAMP = (50e-9, 150e-9)
+STATIC_STOP = 240e-9
+RAMP = (40e-9, 120e-9)
 
 
 #------------------------------------------------------------
@@ -97,7 +97,8 @@ def load_deck(root, header, cells, top):
 
 def load_conditions(root):
     """Clock and well load of benches/load.sp: period, edges and diode area."""
-    lines = _lines(Path(root) / "benches/load.sp")
+    folder = Path(root) / "benches"
+    lines = _lines(folder / "load.sp")
     clock = next((line for line in lines if line.lower().startswith("vclk")), None)
     load = next((line for line in lines if line.lower().startswith("xload")), None)
     if clock is None or load is None:
@@ -112,8 +113,15 @@ def load_conditions(root):
     area = re.search(r"\barea=(\S+)", load)
     if not area:
         raise MeasureError("the well load of benches/load.sp has no area")
-    return {"delay": delay, "rise": rise, "fall": fall, "width": width,
-            "period": period, "load_area": spice_number(area[1])}
+    current = re.search(r"\biload=(\S+)", load)
+    if not current:
+        default = next((line for line in _lines(folder / "load.inc")
+                        if line.lower().startswith(".subckt wv_load")), "")
+        current = re.search(r"\biload=(\S+)", default)
+    if not current:
+        raise MeasureError("neither benches/load.sp nor benches/load.inc sets iload")
+    return {"delay": delay, "rise": rise, "fall": fall, "width": width, "period": period,
+            "load_area": spice_number(area[1]), "iload": spice_number(current[1])}
 
 
 #------------------------------------------------------------
@@ -288,10 +296,11 @@ def clocked_deck(root, header, cells, grid, table):
 
     The MIM arrays are left out, so the supply current is the drivers' and
     shifters' own and the VNEG current is all that the pump must return.
+    The clock starts at once, and the second period is measured.
     """
     c = load_conditions(root)
-    stop = c["delay"] + 2 * c["period"]
-    timing = f"{c['delay']:g} {c['rise']:g} {c['fall']:g} {c['width']:g} {c['period']:g}"
+    stop = 2 * c["period"]
+    timing = f"0 {c['rise']:g} {c['fall']:g} {c['width']:g} {c['period']:g}"
     vdd, vneg = grid[0]
     name = "k"
     alters = [f"alter @vclk_{name}[pulse] = [ 0 {{vdd:.4g}} {timing} ]"]
