@@ -38,9 +38,9 @@ def pump_resistance(cfly, f, r_a, t_a, r_b, t_b):
     Each phase moves Cfly's voltage by (1 - exp(-t / RC)) of its distance
     to the phase's target, and the periodic solution gives
     R = (1 / f Cfly) (coth(tA / 2 RA Cfly) + coth(tB / 2 RB Cfly)) / 2.
-    Cout is taken as large against Cfly here. Its finite size only shapes
-    the ripple (ripple_steps), which the pump is deep enough in the slow
-    limit to keep exact.
+    Cout is taken as large against Cfly. The terms of a finite Ct follow
+    below and hold in the slow limit, where this pump runs at its bench
+    clock (each phase lasts 9 to 15 time constants).
     """
     tau_a = r_a * cfly
     tau_b = r_b * cfly
@@ -71,12 +71,13 @@ def ripple(i_load, i_edge, f, t_b, ct, cfly, r_b=0.0):
     already taken a slice a (1 + ln(jump / a)), a = Iload tau / (Ct + Cfly).
     """
     jump = sum(ripple_steps(i_load, i_edge, f, t_b, ct, cfly))
-    slice_ = i_load * r_b * cfly * ct / (cfly + ct) / (ct + cfly)
-    if slice_ <= 0:
+    tau = r_b * cfly * ct / (cfly + ct)
+    settling = i_load * tau / (ct + cfly)
+    if settling <= 0:
         return jump
-    if slice_ >= jump:
+    if settling >= jump:
         return 0.0
-    return jump - slice_ * (1 + math.log(jump / slice_))
+    return jump - settling * (1 + math.log(jump / settling))
 
 
 def mean_offset(joined, alone, f, t_b):
@@ -126,6 +127,8 @@ class Pump:
         self.cfly = p["cfly"]
         self.cbp = p["cbp"]
         self.cout = p["cout"]
+        # CFM's parasitic is taken at the corner's own supply and held
+        # across the supply sweep
         self.cm = p["cm"]
         axes = (np.array(p["grid_vdd"]), np.array(p["grid_w"]))
 
@@ -157,6 +160,9 @@ class Pump:
         return t_a, t_b
 
     # Leakage holds with the clock, and the charge per cycle scales with it.
+    # That charge is the negative driver's and the shifters' plus CFM's,
+    # whose parasitic swings between GND and VNEG. CFM's part alone gives
+    # the division VDD Cfly / (Cfly + Cm) in the slow limit.
     def vneg_current(self, vdd, w, f):
         leak = self.at(self.leak_vneg, vdd, w)
         return leak + (self.at(self.vneg_clocked, vdd, w) - leak) * f / self.f0
@@ -206,7 +212,8 @@ class Pump:
             "r_a": r_a, "r_b": r_b, "t_a": t_a, "t_b": t_b,
             "settling_a": t_a / (r_a * self.cfly), "settling_b": t_b / (r_b * self.cfly),
             "ct": ct, "ripple": ripple(i_load, i_vneg, f, t_b, ct, self.cfly, r_b),
-            "i_vneg": i_vneg, "i_cfm": self.cm * w * f, "iq": i_q,
+            "i_vneg": i_vneg, "i_leak": self.at(self.leak_vneg, vdd, w),
+            "i_cfm": self.cm * w * f, "iq": i_q,
             "division": vdd * self.cfly / (self.cfly + self.cm),
             "eff": efficiency(vout, i_load, vdd, i_q),
         }

@@ -3,7 +3,6 @@
 #------------------------------------------------------------
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from model.measure import (MeasureError, crossings, efficiency, first_crossing, integral,

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------
+# curves.py   Model curves with the transistor points
+#------------------------------------------------------------
+"""Plot VOUT, ripple and efficiency against load, supply and clock.
+
+Reads model_params.json of every corner from the model bench's run
+folders and the transistor figures from signoff's values.csv, and writes
+doc/curve_load.png, doc/curve_supply.png and doc/curve_clock.png.
+
+Usage: python3 -m model.curves [--runs DIR ...] [--values CSV] [--out DIR]
+"""
+import argparse
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FixedFormatter, FixedLocator, NullLocator  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/signoff/wilvane/spec/model"
+VALUES = ROOT / "build/signoff/wilvane/spec/values.csv"
+LIMITS = ROOT / "signoff/wilvane.limits.toml"
+COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+
+
+class InputError(Exception):
+    """A run folder or a table that is missing or cannot be read."""
+
+
+#------------------------------------------------------------
+# Inputs
+#------------------------------------------------------------
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def model_runs(folders, names):
+    runs = {}
+    for name in names:
+        found = [folder / name / "model_params.json" for folder in folders
+                 if (folder / name / "model_params.json").is_file()]
+        if not found:
+            raise InputError(f"no model_params.json for corner {name} under "
+                             + ", ".join(str(folder) for folder in folders))
+        try:
+            runs[name] = json.loads(found[0].read_text())
+        except json.JSONDecodeError as error:
+            raise InputError(f"{found[0]} cannot be read: {error}") from None
+        for key in ("sweeps", "figures", "vdd", "transistors"):
+            if key not in runs[name]:
+                raise InputError(f"{found[0]} has no {key}")
+    return runs
+
+
+def transistor_values(path):
+    """values.csv as {(row, corner, vdd or None): (value, netlist)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"no values table {path}")
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise InputError(f"{path} lacks the columns row, where, value, netlist")
+        for line in reader:
+            where = line["where"].split()
+            if not where:
+                continue
+            vdd = None
+            for item in where[1:]:
+                if item.startswith("vdd="):
+                    vdd = float(item[4:])
+            try:
+                table[(line["row"], where[0], vdd)] = (float(line["value"]), line["netlist"])
+            except ValueError:
+                raise InputError(f"{path}: value {line['value']!r} of {line['row']} "
+                                 "is no number") from None
+    return table
+
+
+def value(table, row, corner, vdd=None):
+    key = (row, corner, vdd)
+    if key not in table:
+        raise InputError(f"values.csv has no {row} at {corner}"
+                         + (f" vdd={vdd:g}" if vdd is not None else ""))
+    return table[key]
+
+
+#------------------------------------------------------------
+# Plots
+#------------------------------------------------------------
+def axes(title, xlabel):
+    figure, panels = plt.subplots(3, 1, figsize=(5.2, 7.0), sharex=True)
+    figure.suptitle(title, fontsize=10)
+    for panel, label in zip(panels, ("VOUT (V)", "ripple (mV)", "efficiency (%)")):
+        panel.set_ylabel(label, fontsize=8)
+        panel.grid(True, linewidth=0.4)
+        panel.tick_params(labelsize=7)
+    panels[-1].set_xlabel(xlabel, fontsize=8)
+    return figure, panels
+
+
+def model_lines(panels, runs, sweep, x_of):
+    for name, run in runs.items():
+        points = run["sweeps"][sweep]
+        x = [x_of(point) for point in points]
+        colour = COLOURS.get(name)
+        panels[0].plot(x, [point["vout"] for point in points], color=colour,
+                       linewidth=1.2, label=f"{name} model")
+        panels[1].plot(x, [point["ripple"] * 1e3 for point in points], color=colour, linewidth=1.2)
+        panels[2].plot(x, [point["eff"] for point in points], color=colour, linewidth=1.2)
+
+
+def points(panel, name, xs, ys, label, marker):
+    panel.plot(xs, ys, linestyle="none", marker=marker, markersize=5,
+               markerfacecolor="none", color=COLOURS.get(name), label=f"{name} {label}")
+
+
+def operating_points(panels, runs, table, x_of_run):
+    """Transistor figures at each corner's own supply, 40 uA and clock.
+
+    Circles come from the model bench's own load run, squares from the
+    sign-off table, each labelled with the netlist that made it.
+    """
+    for name, run in runs.items():
+        source = run["transistors"]
+        figures = run["figures"]
+        x = x_of_run(run)
+        label = f"{source}, model bench"
+        points(panels[0], name, [x], [figures[f"vout_{source}"]], label, "o")
+        points(panels[1], name, [x], [figures[f"ripple_{source}_mv"]], label, "o")
+        points(panels[2], name, [x], [figures[f"eff_{source}_pct"]], label, "o")
+        ripple, netlist = value(table, "ripple", name)
+        points(panels[1], name, [x], [ripple], f"{netlist}, sign-off", "s")
+        if ("efficiency", name, None) in table:
+            efficiency, netlist = value(table, "efficiency", name)
+            points(panels[2], name, [x], [efficiency], f"{netlist}, sign-off", "s")
+
+
+def finish(figure, panels, path):
+    legend = {}
+    for panel in panels:
+        for handle, label in zip(*panel.get_legend_handles_labels()):
+            legend.setdefault(label, handle)
+    figure.legend(list(legend.values()), list(legend), fontsize=6, ncol=3,
+                  loc="lower center", frameon=False)
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def load_curve(runs, table, out):
+    figure, panels = axes("Against load current, each corner's own supply, 1 MHz",
+                          "load current (uA)")
+    model_lines(panels, runs, "load", lambda point: point["iload"] * 1e6)
+    operating_points(panels, runs, table, lambda run: run["operating_point"]["iload"] * 1e6)
+    for name, run in runs.items():
+        ratio, netlist = value(table, "noload_ratio", name)
+        points(panels[0], name, [0.0], [-ratio * run["vdd"]], f"{netlist}, sign-off", "s")
+    finish(figure, panels, out / "curve_load.png")
+
+
+def supply_curve(runs, table, out):
+    figure, panels = axes("Against supply, 40 uA, 1 MHz", "VDD (V)")
+    model_lines(panels, runs, "supply", lambda point: point["vdd"])
+    operating_points(panels, runs, table, lambda run: run["vdd"])
+    for name in runs:
+        vout, netlist = value(table, "load_vout_1v62", name, 1.62)
+        points(panels[0], name, [1.62], [vout], f"{netlist}, sign-off", "s")
+    finish(figure, panels, out / "curve_supply.png")
+
+
+def clock_curve(runs, table, out):
+    figure, panels = axes("Against clock, 40 uA, each corner's own supply", "clock (MHz)")
+    model_lines(panels, runs, "clock", lambda point: point["f"] / 1e6)
+    operating_points(panels, runs, table, lambda run: run["operating_point"]["f"] / 1e6)
+    ticks = [0.25, 0.5, 1, 2, 4]
+    for panel in panels:
+        panel.set_xscale("log")
+        panel.xaxis.set_major_locator(FixedLocator(ticks))
+        panel.xaxis.set_major_formatter(FixedFormatter([f"{tick:g}" for tick in ticks]))
+        panel.xaxis.set_minor_locator(NullLocator())
+    finish(figure, panels, out / "curve_clock.png")
+
+
+#------------------------------------------------------------
+# Main
+#------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--runs", nargs="+", type=Path, default=[RUNS],
+                        help="folders that hold CORNER/model_params.json")
+    parser.add_argument("--values", type=Path, default=VALUES, help="signoff's values.csv")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs")
+    options = parser.parse_args()
+    try:
+        runs = model_runs(options.runs, corners())
+        table = transistor_values(options.values)
+        options.out.mkdir(parents=True, exist_ok=True)
+        load_curve(runs, table, options.out)
+        supply_curve(runs, table, options.out)
+        clock_curve(runs, table, options.out)
+    except InputError as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()
