@@ -138,12 +138,15 @@ def main():
 
     source = env["source"]
     agree_mv = abs(point["vout"] - vout_tr) * 1e3
+    idle = pump.operating_point(i_load=0.0)
     figures = {
         "agree_mv": agree_mv,
         "vout_model": point["vout"],
         f"vout_{source}": vout_tr,
-        "vnl_model": pump.operating_point(i_load=0.0)["vout"],
+        "vnl_model": idle["vout"],
+        "ratio_model": -idle["vout"] / vdd,
         "rout_kohm": point["rout"] / 1e3,
+        "rout_drop_kohm": (point["vout"] - idle["vout"]) / point["iload"] / 1e3,
         "ripple_mv": point["ripple"] * 1e3,
         f"ripple_{source}_mv": ripple_tr,
         "eff_pct": point["eff"],
