@@ -14,7 +14,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all netlist seq models layout picture crossings mismatch sim logic flow test clean
+.PHONY: all netlist seq models layout picture crossings mismatch sim logic flow curves datasheet test clean
 
 all: netlist seq models layout
 
@@ -77,6 +77,18 @@ logic: seq
 # sequencer through the stock OpenROAD flow
 flow:
 	flow/wv_seq.sh
+
+# model curves and start-up plot, from the last `make test`
+curves:
+	python3 -m model.curves --runs build/signoff/wilvane/spec/model \
+	  --values build/signoff/wilvane/spec/values.csv --out doc
+	python3 scripts/startup_plot.py --build build/signoff/wilvane/spec/startup \
+	  --out doc/startup.png --run "$(RUN)"
+
+# datasheet plots and results table, from the last `make test` (RUN names it)
+datasheet: curves
+	@test -n "$(RUN)" || { echo "error: give RUN, the run that made the figures"; exit 1; }
+	python3 scripts/results_table.py --run "$(RUN)" --out doc/results.rst
 
 # main job: the start-up bench at one corner
 sim: all

@@ -1,0 +1,136 @@
+=======================================================
+Wilvane negative back-bias generator, SKY130 datasheet
+=======================================================
+
+1 Design
+========
+
+Wilvane is an unregulated 1 : -1 charge-pump inverter that biases the isolated p-wells of a
+microcontroller to about -1.3 V under a 40 uA well load from a 1.8 V supply. A 200 pF flying
+capacitor is charged to VDD in one phase and turned over onto a 300 pF output capacitor in the
+other, both cap_mim_m3_1 arrays on chip. The pump's own rail VNEG reaches the wells (VOUT)
+through a bulk switch that holds them at ground while the pump charges, then joins them through
+a weak path of 10 to 20 kohm and later through a strong switch whose gate rises slowly. A
+sequencer of 34 sky130_fd_sc_hd cells times these stages from the pump clock and reports READY
+once the strong switch is on.
+
+The output is not regulated, so VOUT follows about -0.87 of VDD at 40 uA and about -0.99 of
+VDD with no load. No figure is trimmed.
+
+2 Pins
+======
+
+The IP has one supply, one ground and four signal pins, listed in the table below.
+
+=======  =========  ================  =========================================================
+Pin      Direction  Level             Function
+=======  =========  ================  =========================================================
+VDD      supply     1.62 V to 1.98 V  supply, and the tie of every deep n-well
+GND      supply     0 V               ground and p-substrate
+CLK      input      0/VDD, 1 MHz      pump clock, free-running while VOUT is in use
+RST_N    input      0/VDD             low holds VOUT at GND and stops the pump, with no clock
+READY    output     0/VDD             high once the strong output switch has been turned on
+VOUT     output     about -1.3 V      the biased wells, 720 pF well diode and up to 40 uA
+=======  =========  ================  =========================================================
+
+3 Operating conditions
+======================
+
+Every figure of section 4 is taken at the three corners in the table below, with the load of
+section 3.1.
+
+=========  =======  ======  ======  ======================
+Corner     Process  VDD     Temp    Resistors, capacitors
+=========  =======  ======  ======  ======================
+tt         tt       1.80 V  27 C    typical
+ss_cold    ss       1.62 V  -40 C   high R, low C
+ff_hot     ff       1.98 V  105 C   low R, high C
+=========  =======  ======  ======  ======================
+
+3.1 Load and bench conditions
+-----------------------------
+
+The load is the kit's p-well to deep n-well diode, sized for 720 pF at 0 V in the steady-state
+benches and for 720 pF at its operating bias (1.34 nF at 0 V) in the start-up bench, with a
+sink of 40 uA that tapers to zero as VOUT reaches ground. VDD comes through 1 ohm with 10 nF of
+decoupling, and CLK and RST_N through 1 kohm with 2 ns edges at 1 MHz. The steady-state
+benches start near their final value with the sequencer in RUN and measure once the output
+drifts less than 1 mV a period.
+
+4 Electrical characteristics
+============================
+
+The whole-circuit figures simulate the drawn core (wv_pump, wv_drvp, wv_drvn and wv_bulk) as
+extracted from its layout with capacitance only. The level shifters, the MIM arrays with their
+bottom-plate estimates and the sequencer's kit cells stay schematic, as the specification
+allows, so signoff's own report labels these rows "on the schematic". Source "extracted core"
+in the table means exactly this mix. Binding and stretch rows are the specification's, and
+rows marked own are the project's.
+
+.. include:: results.rst
+
+RESULTS_NOTES
+
+5 Typical curves
+================
+
+The curves below come from the behavioural model (model/), with the parameters that its bench
+took from block simulations at each corner in the run of section 4. The points are the
+transistor figures of the same run at 40 uA. The model holds each switch's resistance at the
+value that its block simulation gave at the corner's own supply, scaled by the gate overdrive
+for the supply sweep.
+
+.. image:: curve_load.png
+
+.. image:: curve_supply.png
+
+.. image:: curve_clock.png
+
+CURVE_NOTES
+
+6 Start-up
+==========
+
+The plot below shows the start-up bench of the run of section 4 at each corner, extracted core.
+RST_N rises at 5 us. The hold device keeps VOUT near ground through CHARGE while VNEG falls,
+WEAK then draws the well down through the weak path, and the strong switch closes at the end
+of WEAK, when READY rises.
+
+.. image:: startup.png
+
+7 Layout
+========
+
+The drawn core is 188 by 250 um (47,053 um2). The VNEG p-well and the hold device's VOUT p-well
+each sit in a deep n-well ringed on VDD, and the core passes Magic's full rules, the kit's
+KLayout deck and LVS against its schematic in the run of section 4. The MIM arrays (about
+0.1 mm2 for Cfly and 0.15 mm2 for Cout) are not drawn.
+
+.. image:: wv_core_layout.png
+
+8 Conditions of use
+===================
+
+- RST_N must be low while VDD ramps, because the sequencer has no power-on reset of its own.
+- During a supply ramp from 0 V in 10 us with RST_N low, VOUT rises with VDD through the well
+  diode before any device of the IP conducts, to RAMP_PEAK. This is above the +0.2 V that the
+  project's own row allows, and the row is recorded as out of reach.
+- CLK must keep running while VOUT is in use, because a stopped pump lets the load discharge
+  the wells in about 20 us. READY reports the sequence, not the level of VOUT.
+
+9 Noise
+=======
+
+The noise of the clocked output is not given. ngspice has no periodic noise analysis and its
+devices are silent in a transient, and a .noise run about one switch state reads low or not a
+number, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. The output's
+ripple (section 4) is the disturbance that the wells see from the pump.
+
+10 Verification
+===============
+
+CI runs the model's measurement tests with pytest and then `signoff run` on both
+configurations. Four planted faults are applied to a copy of the project and must be caught,
+as listed below.
+
+FAULTS_TABLE
