@@ -52,7 +52,7 @@ ff_hot     ff       1.98 V  105 C   low R, high C
 
 The load is the kit's p-well to deep n-well diode, sized for 720 pF at 0 V in the steady-state
 benches and for 720 pF at its operating bias (1.34 nF at 0 V) in the start-up bench, with a
-sink of 40 uA that tapers to zero as VOUT reaches ground. VDD comes through 1 ohm with 10 nF of
+sink of 40 uA that tapers to zero as VOUT reaches ground (above +0.3 V in the start-up bench). VDD comes through 1 ohm with 10 nF of
 decoupling, and CLK and RST_N through 1 kohm with 2 ns edges at 1 MHz. The steady-state
 benches start near their final value with the sequencer in RUN and measure once the output
 drifts less than 1 mV a period.
@@ -69,7 +69,33 @@ rows marked own are the project's.
 
 .. include:: results.rst
 
-RESULTS_NOTES
+The logic and flow rows run once, outside the analog corners. The logic bench and the reset
+test run the RTL and the synthesised gate netlist in Icarus. The flow takes the RTL through
+the kit's stock OpenROAD flow to a routed block and times it at the slow (ss, 1.60 V, -40 C and
+100 C) and fast (ff, 1.95 V, -40 C and 100 C) Liberty corners with a 5 % derate and CLK at
+250 ns. The ramp row is out of reach after three recorded attempts and stays on the list of
+open items (section 8). The dead-time rows belong to the drawn core's own configuration.
+
+The model bench printed the figures below in the same run, with the model's parameters from
+block simulations of the same netlists at each corner (at the corner's own VDD, 40 uA and
+1 MHz).
+
+================================  ========  ========  ========
+Figure                            tt        ss_cold   ff_hot
+================================  ========  ========  ========
+VOUT, model (V)                   -1.5710   -1.3656   -1.7685
+VOUT, extracted core (V)          -1.5712   -1.3656   -1.7687
+Output resistance, model (kohm)   5.01      5.65      4.48
+Ripple, model (mV)                53.3      50.8      57.0
+Ripple, extracted core (mV)       56.0      53.0      60.4
+Efficiency, model (%)             66.0      65.9      63.0
+Efficiency, extracted core (%)    65.9      65.9      62.8
+Quiescent current, model (uA)     12.9      11.1      16.7
+Cfly from its netlist (pF)        201.8     178.5     226.4
+================================  ========  ========  ========
+
+The model reads the ripple 2 to 3 mV low, because it takes the transfer in phase B as one
+exponential of the switches against Cfly and Ct.
 
 5 Typical curves
 ================
@@ -86,7 +112,15 @@ for the supply sweep.
 
 .. image:: curve_clock.png
 
-CURVE_NOTES
+The output falls with load along the output resistance of 4.5 to 5.7 kohm, which sits close
+to the slow-switching limit 1/(f Cfly) at 1 MHz, since each phase settles over 8 to 16 time
+constants. Efficiency peaks near 40 to 70 uA, where the quiescent current of 11 to 17 uA is a
+small part of the input. Below about 0.5 MHz the output resistance rises as 1/f, and above
+about 2 MHz at ss_cold the dead time and the slow gate edges (about 95 ns of each phase) leave
+too little conduction time, so the output turns back up at 4 MHz. The model holds the dead
+time in seconds and the switch resistances at their bench-clock values across the clock
+sweep. The clock range of the curves is the model's, and only 1 MHz is signed off on
+transistors.
 
 6 Start-up
 ==========
@@ -113,7 +147,8 @@ KLayout deck and LVS against its schematic in the run of section 4. The MIM arra
 
 - RST_N must be low while VDD ramps, because the sequencer has no power-on reset of its own.
 - During a supply ramp from 0 V in 10 us with RST_N low, VOUT rises with VDD through the well
-  diode before any device of the IP conducts, to RAMP_PEAK. This is above the +0.2 V that the
+  diode before any device of the IP conducts, to 0.74 V at tt, 0.84 V at ss_cold and 0.61 V at ff_hot (ramp bench, extracted core, run of
+  section 4). This is above the +0.2 V that the
   project's own row allows, and the row is recorded as out of reach.
 - CLK must keep running while VOUT is in use, because a stopped pump lets the load discharge
   the wells in about 20 us. READY reports the sequence, not the level of VOUT.
@@ -133,4 +168,16 @@ CI runs the model's measurement tests with pytest and then `signoff run` on both
 configurations. Four planted faults are applied to a copy of the project and must be caught,
 as listed below.
 
-FAULTS_TABLE
+=============================  ========  ===========================================  ================
+Fault                          Kind      Slip                                         Caught by
+=============================  ========  ===========================================  ================
+ls_latch_source_gnd            circuit   wv_ls latch device sourced from GND           vneg_step_flips
+cfly_bottom_plate_decade       circuit   wv_cfly bottom-plate estimate 17.8 pF         noload_idd
+                                         for 1.78 pF, a parameter of the model
+layout_latch_gate              layout    drawn phase-B latch gate on the wrong net     LVS of wv_core
+seq_state_sync_reset           logic     state register reset synchronously           logic_bench and
+                                                                                      logic_reset
+=============================  ========  ===========================================  ================
+
+All four were caught in the run of section 4. The clean-clone CI run took 1670 s of wall time
+on 8 cores.

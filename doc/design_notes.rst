@@ -202,3 +202,28 @@ told apart in Icarus, because the state flip-flops reset in the same instant as 
 switch. The planted logic fault is therefore a state register that resets synchronously,
 the case of the review's R4. With the clock stopped it leaves the outputs unknown or in their
 last state, and it fails both the bench and the reset test.
+
+14 Behavioural model and its block runs
+---------------------------------------
+
+A first block deck held one copy of the core and shifters for every point of the supply and
+VNEG grid (56 copies). Its operating point had not finished after 10 minutes, and
+alterparam with reset parsed the kit devices again at every point (about 7 s each). One set
+of copies is now stepped through the grid with alter on its sources, and the block decks
+take 80 to 95 s of CPU a corner.
+
+ngspice exits with status 0 after a failed measure or a missing vector. The model bench
+therefore reads every log for error lines as well as the exit status, and stops the load
+deck running beside the block decks when either fails.
+
+The first model read 2.5 to 3.7 mV away from an exact solution of the ideal switched network
+with a finite Cout, and about 10 % high on the ripple. The load's share from Cfly flows
+through the phase-B switches, and the ripple's peak comes only once the transfer has settled.
+Both terms are now in model/pump.py, and the tests hold the model to that exact solution.
+
+At ss_cold and 4 MHz the model's output turns back up with rising clock. Each phase loses
+about 95 ns to the dead time and the slow gate edges at that corner (conduction of 403 ns in
+phase A at 1 MHz), and this loss is held in seconds, so a phase conducts for only about 30 ns
+at 4 MHz.
+The model's clock sweep holds the dead time and the switch resistances at their values from
+the bench clock, which the datasheet states.

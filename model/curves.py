@@ -124,11 +124,16 @@ def points(panel, name, xs, ys, label, marker):
                markerfacecolor="none", color=COLOURS.get(name), label=f"{name} {label}")
 
 
+SIGNOFF_LABEL = "extracted core, sign-off"
+
+
 def operating_points(panels, runs, table, x_of_run):
     """Transistor figures at each corner's own supply, 40 uA and clock.
 
     Circles come from the model bench's own load run, squares from the
-    sign-off table, each labelled with the netlist that made it.
+    sign-off table. signoff's table calls the whole circuit "schematic"
+    because its shifters and MIM arrays are, so the squares are labelled
+    by the core, which is extracted in every whole-circuit bench.
     """
     for name, run in runs.items():
         source = run["transistors"]
@@ -138,11 +143,11 @@ def operating_points(panels, runs, table, x_of_run):
         points(panels[0], name, [x], [figures[f"vout_{source}"]], label, "o")
         points(panels[1], name, [x], [figures[f"ripple_{source}_mv"]], label, "o")
         points(panels[2], name, [x], [figures[f"eff_{source}_pct"]], label, "o")
-        ripple, netlist = value(table, "ripple", name)
-        points(panels[1], name, [x], [ripple], f"{netlist}, sign-off", "s")
+        ripple, _ = value(table, "ripple", name)
+        points(panels[1], name, [x], [ripple], SIGNOFF_LABEL, "s")
         if ("efficiency", name, None) in table:
-            efficiency, netlist = value(table, "efficiency", name)
-            points(panels[2], name, [x], [efficiency], f"{netlist}, sign-off", "s")
+            efficiency, _ = value(table, "efficiency", name)
+            points(panels[2], name, [x], [efficiency], SIGNOFF_LABEL, "s")
 
 
 def finish(figure, panels, path):
@@ -163,8 +168,8 @@ def load_curve(runs, table, out):
     model_lines(panels, runs, "load", lambda point: point["iload"] * 1e6)
     operating_points(panels, runs, table, lambda run: run["operating_point"]["iload"] * 1e6)
     for name, run in runs.items():
-        ratio, netlist = value(table, "noload_ratio", name)
-        points(panels[0], name, [0.0], [-ratio * run["vdd"]], f"{netlist}, sign-off", "s")
+        ratio, _ = value(table, "noload_ratio", name)
+        points(panels[0], name, [0.0], [-ratio * run["vdd"]], SIGNOFF_LABEL, "s")
     finish(figure, panels, out / "curve_load.png")
 
 
@@ -173,8 +178,8 @@ def supply_curve(runs, table, out):
     model_lines(panels, runs, "supply", lambda point: point["vdd"])
     operating_points(panels, runs, table, lambda run: run["vdd"])
     for name in runs:
-        vout, netlist = value(table, "load_vout_1v62", name, 1.62)
-        points(panels[0], name, [1.62], [vout], f"{netlist}, sign-off", "s")
+        vout, _ = value(table, "load_vout_1v62", name, 1.62)
+        points(panels[0], name, [1.62], [vout], SIGNOFF_LABEL, "s")
     finish(figure, panels, out / "curve_supply.png")
 
 

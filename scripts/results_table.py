@@ -16,7 +16,7 @@ SOURCES = {
     "load":      "extracted core",
     "startup":   "extracted core",
     "ramp":      "extracted core",
-    "vneg_step": "extracted core",
+    "vneg_step": "schematic leaves",
     "deadtime":  "extracted core",
     "model":     "model against extracted core",
     "logic":     "RTL and gate netlist, Icarus",

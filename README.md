@@ -26,66 +26,45 @@ RST_N ->|         |  STRONG       |  x3   |   |         |-----------> VOUT (well
 
 ## 1 Results
 
-The table below gives every row with its worst figure over the corners that the row names,
-from the clean-clone CI run of `make test` (`signoff run` on signoff/wilvane.toml and
-signoff/wv_core.toml, reports in build/signoff/NAME/report.json). The whole-circuit rows
-simulate the extracted core (wv_pump, wv_drvp, wv_drvn and wv_bulk as drawn, capacitance-only
-extraction), while the level shifters, the MIM arrays and the sequencer's kit cells stay
-schematic, as planned. signoff therefore labels these rows "on the schematic". Source
-"extracted core" below means exactly this mix.
+The datasheet, doc/datasheet.rst, gives every row at each corner with its limit, its source and
+the run that made it, the model's curves against load, supply and clock, the start-up
+waveform, the layout and the conditions of use. The table below gives each row's worst figure
+over the corners that the row names, from the clean-clone CI run of `make test` at commit
+6a3e343 (`signoff run` on signoff/wilvane.toml and signoff/wv_core.toml, reports in
+build/signoff/NAME/report.json). The whole-circuit rows simulate the extracted core (wv_pump,
+wv_drvp, wv_drvn and wv_bulk as drawn, capacitance-only extraction), while the level shifters,
+the MIM arrays and the sequencer's kit cells stay schematic, as planned. signoff therefore
+labels these rows "on the schematic". Source "extracted core" below means exactly this mix.
 
-| Row                  | Limit              | Figure       | Worst corner    | Source          | Bench     | Status       |
-|----------------------|--------------------|--------------|-----------------|-----------------|-----------|--------------|
-| noload_ratio         | >= 0.85 V/V        | 0.986 V/V    | ss_cold         | extracted core  | noload    | met          |
-| noload_idd           | <= 20 uA (tt)      | 13.56 uA     | tt              | extracted core  | noload    | met          |
-| load_vout_1v62       | <= -1.10 V         | -1.366 V     | ss_cold, 1.62 V | extracted core  | load      | met          |
-| ripple               | <= 150 mV          | 60.4 mV      | ff_hot          | extracted core  | load      | met          |
-| efficiency           | >= 50 % (tt)       | 65.9 %       | tt              | extracted core  | load      | met          |
-| startup_t90          | <= 250 us          | 65.6 us      | ss_cold         | extracted core  | startup   | met          |
-| startup_vmax         | <= 0.2 V           | 0.082 V      | ff_hot          | extracted core  | startup   | met          |
-| main_tt              | <= -1.30 V (tt)    | -1.575 V     | tt              | extracted core  | startup   | met          |
-| main_corners         | <= -1.10 V         | -1.369 V     | ss_cold         | extracted core  | startup   | met          |
-| model_agree          | <= 60 mV           | none         |                 |                 | model     | not built    |
-| logic_bench          | 0 failures         | none         |                 |                 | logic     | not built    |
-| logic_reset          | 0 unknown bits     | none         |                 |                 | logic     | not built    |
-| flow_violations      | 0                  | none         |                 |                 | flow      | not built    |
-| flow_setup_slack     | >= 0 ns            | none         |                 |                 | flow      | not built    |
-| flow_hold_slack      | >= 0 ns            | none         |                 |                 | flow      | not built    |
-| efficiency_stretch   | >= 60 % (tt)       | 65.9 %       | tt              | extracted core  | load      | met          |
-| ripple_stretch       | <= 80 mV           | 60.4 mV      | ff_hot          | extracted core  | load      | met          |
-| ramp_vmax (own)      | <= 0.2 V           | 0.843 V      | ss_cold         | extracted core  | ramp      | out of reach |
-| vneg_step_flips (own)| 0                  | 0            | every corner    | schematic       | vneg_step | met          |
-| cfm_drop goals (own) | <= 0.4 V           | 0.117 V      | ff_hot          | extracted core  | startup   | met          |
-| vneg_slew goal (own) | <= 1 V/us          | 0.33 V/us    | ss_cold         | extracted core  | startup   | met          |
-| dead_time (wv_core)  | >= 3 ns            | 20.3 ns      | ff_hot          | extracted       | deadtime  | met          |
-| dead_time_mismatch   | >= 3 ns, 10 samples| 25.6 ns      | tt              | extracted       | deadtime  | met          |
+| Row                  | Limit              | Figure       | Worst corner    | Source            | Bench     | Status       |
+|----------------------|--------------------|--------------|-----------------|-------------------|-----------|--------------|
+| noload_ratio         | >= 0.85 V/V        | 0.986 V/V    | ss_cold         | extracted core    | noload    | met          |
+| noload_idd           | <= 20 uA (tt)      | 13.56 uA     | tt              | extracted core    | noload    | met          |
+| load_vout_1v62       | <= -1.10 V         | -1.366 V     | ss_cold, 1.62 V | extracted core    | load      | met          |
+| ripple               | <= 150 mV          | 60.4 mV      | ff_hot          | extracted core    | load      | met          |
+| efficiency           | >= 50 % (tt)       | 65.9 %       | tt              | extracted core    | load      | met          |
+| startup_t90          | <= 250 us          | 65.6 us      | ss_cold         | extracted core    | startup   | met          |
+| startup_vmax         | <= 0.2 V           | 0.082 V      | ff_hot          | extracted core    | startup   | met          |
+| main_tt              | <= -1.30 V (tt)    | -1.575 V     | tt              | extracted core    | startup   | met          |
+| main_corners         | <= -1.10 V         | -1.369 V     | ss_cold         | extracted core    | startup   | met          |
+| model_agree          | <= 60 mV           | 0.23 mV      | tt              | model, extracted  | model     | met          |
+| logic_bench          | 0 failures         | 0            | once            | RTL               | logic     | met          |
+| logic_reset          | 0 unknown bits     | 0            | once            | RTL and gates     | logic     | met          |
+| flow_violations      | 0                  | 0            | once            | routed block      | flow      | met          |
+| flow_setup_slack     | >= 0 ns            | 2.70 ns      | slow            | routed block      | flow      | met          |
+| flow_hold_slack      | >= 0 ns            | 0.147 ns     | fast            | routed block      | flow      | met          |
+| efficiency_stretch   | >= 60 % (tt)       | 65.9 %       | tt              | extracted core    | load      | met          |
+| ripple_stretch       | <= 80 mV           | 60.4 mV      | ff_hot          | extracted core    | load      | met          |
+| ramp_vmax (own)      | <= 0.2 V           | 0.843 V      | ss_cold         | extracted core    | ramp      | out of reach |
+| vneg_step_flips (own)| 0                  | 0            | every corner    | schematic leaves  | vneg_step | met          |
+| cfm_drop goals (own) | <= 0.4 V           | 0.117 V      | ff_hot          | extracted core    | startup   | met          |
+| vneg_slew goal (own) | <= 1 V/us          | 0.33 V/us    | ss_cold         | extracted core    | startup   | met          |
+| dead_time (wv_core)  | >= 3 ns            | 20.3 ns      | ff_hot          | extracted         | deadtime  | met          |
+| dead_time_mismatch   | >= 3 ns, 10 samples| 25.6 ns      | tt              | extracted         | deadtime  | met          |
 
-The drawn core passes Magic's full rules and the kit's KLayout deck with no error and matches
-its schematic in LVS (wv_core, 188 by 250 um, 47,053 um2). Its picture is
-doc/wv_core_layout.png, made by `make picture`. Against the schematic core of the previous
-release the extraction raised the dead time from about 10 to 26 ns at tt and the no-load
-current from 8.8 to 13.6 uA, and lowered the efficiency at tt from 72.6 to 65.9 %, because
-the wiring loads the delay nodes and gates of the drivers.
-
-The figures at each corner, from the same run, are listed below.
-
-| Figure                       | tt        | ss_cold   | ff_hot    |
-|------------------------------|-----------|-----------|-----------|
-| noload.ratio (V/V)           | 0.987     | 0.986     | 0.987     |
-| noload.idd_ua (uA)           | 13.56     | 11.90     | 17.56     |
-| load.vout at 1.62 V (V)      | -1.392    | -1.366    | -1.411    |
-| load.vout at corner VDD (V)  | -1.571    | -1.366    | -1.769    |
-| load.ripple_mv (mV)          | 56.0      | 53.0      | 60.4      |
-| load.eff_pct (%)             | 65.9      | 65.9      | 62.8      |
-| load.cfm_drop_v (V)          | 0.055     | 0.032     | 0.064     |
-| startup.vfinal (V)           | -1.575    | -1.369    | -1.771    |
-| startup.t90_us (us)          | 60.6      | 65.6      | 57.6      |
-| startup.vmax (V)             | 0.067     | 0.060     | 0.082     |
-| startup.cfm_drop_v (V)       | 0.096     | 0.075     | 0.117     |
-| startup.vneg_slew_vus (V/us) | 0.22      | 0.33      | 0.31      |
-| startup.t_ready_us (us)      | 51.5      | 51.5      | 51.5      |
-| ramp.vmax (V)                | 0.737     | 0.843     | 0.606     |
-| deadtime.dead_ns (ns)        | 25.8      | 39.9      | 20.3      |
+The four planted faults (two in circuits, one in the layout and one in the sequencer) were
+each caught in the same run. The drawn core passes Magic's full rules and the kit's KLayout
+deck with no error and matches its schematic in LVS (wv_core, 188 by 250 um, 47,053 um2).
 
 The supply-ramp row is the project's own. With RST_N low and VDD ramped from 0 V in 10 us,
 the well diode carries VOUT up with the supply before any device of the IP conducts. Three
@@ -144,24 +123,31 @@ is decoded from RST_N through gates, and the release passes two flip-flops on CL
 ## 4 Building and sign-off
 
 The project needs the SKY130 kit under $PDK_ROOT, xschem, Yosys, ngspice, Magic, Netgen,
-KLayout and `signoff`, the sign-off command installed on the machine. `signoff run` is the
-project's sign-off, and only its verdict SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the list of open items, signoff/pending, which CI prints.
+KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3.11 with
+numpy, scipy, pytest and matplotlib (CI installs these four from PyPI into build/venv), and
+`signoff`, the sign-off command installed on the machine. `signoff run` is the project's
+sign-off, and only its verdict SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the list of open items, signoff/pending, which CI prints.
+
+The behavioural model (model/) solves the pump's output resistance, ripple and efficiency from
+switch resistances, conduction times, capacitances and currents that its command bench takes
+from block simulations of the same netlists at each corner. The bench also runs the load deck
+on the extracted core and prints model.agree_mv. The model's measurement code and equations
+have pytest tests in tests/, with inputs in tests/cases/.
 
 The make targets are listed below.
 
-| Command          | What it does                                                                           |
-|------------------|----------------------------------------------------------------------------------------|
-| `make all`       | netlists the leaves, synthesises the sequencer, draws the core into build/layout       |
-| `make sim`       | the start-up bench at one corner (CORNER=tt)                                           |
-| `make test`      | builds everything from source and runs `signoff run` on each configuration in signoff/ |
-| `make crossings` | block benches at the corner crossings, outside CI                                      |
-| `make mismatch`  | 30 mismatch samples of the load bench at tt, outside CI                                |
-| `make picture`   | the layout picture doc/wv_core_layout.png                                              |
+| Command           | What it does                                                                          |
+|-------------------|---------------------------------------------------------------------------------------|
+| `make all`        | netlists the leaves, synthesises the sequencer, draws the core into build/layout      |
+| `make sim`        | the start-up bench at one corner (CORNER=tt)                                          |
+| `make logic`      | the sequencer's self-checking bench and reset test in Icarus                          |
+| `make flow`       | the sequencer through the stock OpenROAD flow, with its slack and violations          |
+| `make test`       | builds everything, runs pytest, then `signoff run` on each configuration in signoff/  |
+| `make curves`     | the model's curves and the start-up plot in doc/, from the last `make test`           |
+| `make datasheet`  | `make curves` and the datasheet's results table (RUN names the run)                   |
+| `make crossings`  | block benches at the corner crossings, outside CI                                     |
+| `make mismatch`   | 30 mismatch samples of the load bench at tt, outside CI                               |
+| `make picture`    | the layout picture doc/wv_core_layout.png                                             |
 
-CI (`.ci/run`) installs what it uses and calls `make test`. The clean-clone run behind the
-figures in section 1 took 966 s of wall time on a machine where `nproc` gave 8, with
-SIGNOFF OPEN for wilvane and SIGNOFF PASS for wv_core. Its simulations added up to about
-70 minutes of CPU time, and the longest single run (the start-up bench at ss_cold, 120 us)
-took 11.8 minutes, so a 2-core machine should need about 40 minutes, which has not been
-measured.
+CI (`.ci/run`) installs what it uses and calls `make test`. CI_TIME_TEXT
