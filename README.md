@@ -150,4 +150,8 @@ The make targets are listed below.
 | `make mismatch`   | 30 mismatch samples of the load bench at tt, outside CI                               |
 | `make picture`    | the layout picture doc/wv_core_layout.png                                             |
 
-CI (`.ci/run`) installs what it uses and calls `make test`. CI_TIME_TEXT
+CI (`.ci/run`) installs what it uses and calls `make test`. The clean-clone run behind the
+figures in section 1 (commit 6a3e343) took 1670 s of wall time on a machine where `nproc`
+gave 8, with SIGNOFF OPEN for wilvane (only the out-of-reach ramp row open) and SIGNOFF PASS
+for wv_core. The start-up bench, the longest run, took 14 to 17 minutes a corner with eight
+runs side by side, and it now starts first.
