@@ -59,8 +59,10 @@ is listed below with its failing case, severity, fix and the test or run that co
      - Every flip-flop resets asynchronously, hold is decoded from RST_N through gates,
        release passes two flip-flops on CLK, unused codes return to RESET and the counter
        stops by its enable.
-     - Sequencer logic bench and Icarus reset test, not built yet (signoff/pending). The
-       startup bench shows hold from the first nanosecond of reset.
+     - logic bench (logic.failures: reset in every phase with CLK running, stopped low and
+       stopped high) and the Icarus reset test on the RTL and the gate netlist
+       (logic.unknown_bits), both 0 in the CI run. The planted fault seq_state_sync_reset
+       is caught by both. The startup bench shows hold from the first nanosecond of reset.
    * - R5
      - major
      - Ripple at ff_hot and 40 uA with 200 pF of Cout: 66 mV against a 60 mV budget, by hand.
