@@ -119,7 +119,9 @@ small part of the input. Below about 0.5 MHz the output resistance rises as 1/f,
 about 2 MHz at ss_cold the dead time and the slow gate edges (about 95 ns of each phase) leave
 too little conduction time, so the output turns back up at 4 MHz. The model holds the dead
 time in seconds and the switch resistances at their bench-clock values across the clock
-sweep. The clock range of the curves is the model's, and only 1 MHz is signed off on
+sweep. At 1.62 V the model's supply sweep lies within 0.2 mV of the load_vout_1v62 row at
+every corner, although the model's parameters were taken at each corner's own supply. The
+clock range of the curves is the model's, and only 1 MHz is signed off on
 transistors.
 
 6 Start-up
