@@ -102,9 +102,9 @@ exponential of the switches against Cfly and Ct.
 
 The curves below come from the behavioural model (model/), with the parameters that its bench
 took from block simulations at each corner in the run of section 4. The points are the
-transistor figures of the same run at 40 uA. The model holds each switch's resistance at the
-value that its block simulation gave at the corner's own supply, scaled by the gate overdrive
-for the supply sweep.
+transistor figures of the same run at 40 uA. The block simulations cover a grid of supplies
+(1.62, 1.8 and 1.98 V) and VNEG values at each corner's process and temperature, and the
+model interpolates its switch resistances, conduction times and currents on that grid.
 
 .. image:: curve_load.png
 
@@ -120,7 +120,7 @@ about 2 MHz at ss_cold the dead time and the slow gate edges (about 95 ns of eac
 too little conduction time, so the output turns back up at 4 MHz. The model holds the dead
 time in seconds and the switch resistances at their bench-clock values across the clock
 sweep. At 1.62 V the model's supply sweep lies within 0.2 mV of the load_vout_1v62 row at
-every corner, although the model's parameters were taken at each corner's own supply. The
+every corner. The
 clock range of the curves is the model's, and only 1 MHz is signed off on
 transistors.
 
