@@ -96,44 +96,38 @@ def main():
     folder, header, cells, vdd = env["folder"], env["header"], env["cells"], env["vdd"]
     conditions = netlists.load_conditions(ROOT)
 
-    # whole circuit: the load deck on the corner's cells, beside the blocks
+    grid = blocks.grid_points()
+    static_deck, _ = netlists.static_deck(ROOT, header, cells, grid,
+                                          str(folder / "static_{index}.txt"))
+    clocked_deck, _ = netlists.clocked_deck(ROOT, header, cells, grid,
+                                            str(folder / "clocked_{index}.txt"))
+    capacitance_deck, _ = netlists.capacitance_deck(
+        ROOT, header, cells, vdd, blocks.WELL_BIAS, str(folder / "capacitance.txt"),
+        1.0 / conditions["period"])
+    cpu_blocks = 0.0
+    for name, text in (("static.sp", static_deck), ("clocked.sp", clocked_deck),
+                       ("capacitance.sp", capacitance_deck)):
+        cpu_blocks += run(write(folder, name, text), folder)[1]
+    parameters = blocks.parameters(
+        [folder / f"static_{index}.txt" for index in range(len(grid))],
+        [folder / f"clocked_{index}.txt" for index in range(len(grid))],
+        folder / "capacitance.txt", conditions, vdd, conditions["iload"])
+
+    # model
+    pump = Pump(parameters)
+    point = pump.operating_point()
+    sweeps = {
+        "load": pump.sweep("i_load", LOAD_SWEEP),
+        "supply": pump.sweep("vdd", SUPPLY_SWEEP),
+        "clock": pump.sweep("f", CLOCK_SWEEP),
+    }
+
+    # whole circuit: the load deck on the corner's cells
+    # It runs after the block decks, so the bench keeps to one core while
+    # the start-up runs of the other corners share the machine.
     top = write(folder, "wilvane_top.spice", netlists.top_copy(ROOT))
     load_deck = write(folder, "load.sp", netlists.load_deck(ROOT, header, cells, top))
-    whole = start(load_deck, folder)
-    try:
-        grid = blocks.grid_points()
-        static_deck, _ = netlists.static_deck(ROOT, header, cells, grid,
-                                              str(folder / "static_{index}.txt"))
-        clocked_deck, _ = netlists.clocked_deck(ROOT, header, cells, grid,
-                                                str(folder / "clocked_{index}.txt"))
-        capacitance_deck, _ = netlists.capacitance_deck(
-            ROOT, header, cells, vdd, blocks.WELL_BIAS, str(folder / "capacitance.txt"),
-            1.0 / conditions["period"])
-        cpu_blocks = 0.0
-        for name, text in (("static.sp", static_deck), ("clocked.sp", clocked_deck),
-                           ("capacitance.sp", capacitance_deck)):
-            cpu_blocks += run(write(folder, name, text), folder)[1]
-        parameters = blocks.parameters(
-            [folder / f"static_{index}.txt" for index in range(len(grid))],
-            [folder / f"clocked_{index}.txt" for index in range(len(grid))],
-            folder / "capacitance.txt", conditions, vdd, conditions["iload"])
-
-        # model
-        pump = Pump(parameters)
-        point = pump.operating_point()
-        sweeps = {
-            "load": pump.sweep("i_load", LOAD_SWEEP),
-            "supply": pump.sweep("vdd", SUPPLY_SWEEP),
-            "clock": pump.sweep("f", CLOCK_SWEEP),
-        }
-
-        # transistors
-        text, cpu_whole = finish(*whole)
-    finally:
-        if whole[0].returncode is None:
-            whole[0].kill()
-            whole[0].wait()
-            whole[1].close()
+    text, cpu_whole = run(load_deck, folder)
     vout_tr, ripple_tr, eff_tr = require(parse_figures(text), ("vout", "ripple_mv", "eff_pct"))
 
     source = env["source"]

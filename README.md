@@ -154,4 +154,9 @@ CI (`.ci/run`) installs what it uses and calls `make test`. The clean-clone run 
 figures in section 1 (commit 6a3e343) took 1670 s of wall time on a machine where `nproc`
 gave 8, with SIGNOFF OPEN for wilvane (only the out-of-reach ramp row open) and SIGNOFF PASS
 for wv_core. The start-up bench, the longest run, took 14 to 17 minutes a corner with eight
-runs side by side, and it now starts first.
+runs side by side. signoff starts the benches in the order of the locked rows, so the
+start-up runs begin only once the first no-load and load runs have finished, after about
+5 minutes. A second run at commit 7d32cfe, with the same figures, took 1798 s, which is at
+the 30 minutes that CI aims at. The model bench then ran its load deck beside its block
+decks, and the eleven simulations on eight cores slowed the start-up runs. It now runs them
+in turn. FINAL_CI_TEXT
