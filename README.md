@@ -159,4 +159,8 @@ start-up runs begin only once the first no-load and load runs have finished, aft
 5 minutes. A second run at commit 7d32cfe, with the same figures, took 1798 s, which is at
 the 30 minutes that CI aims at. The model bench then ran its load deck beside its block
 decks, and the eleven simulations on eight cores slowed the start-up runs. It now runs them
-in turn. FINAL_CI_TEXT
+in turn. The last clean-clone run, at commit 59cfdaa, gave the same figures in 2340 s, over
+the 30-minute aim. The machine ran slower during that run, because the model bench's load
+deck took 571 to 640 s of CPU time against 281 to 342 s for the same deck in the run before,
+and the start-up runs took 21 to 23 minutes a corner. A 2-core machine should need about an
+hour at the earlier speed, which has not been measured.
