@@ -162,5 +162,5 @@ decks, and the eleven simulations on eight cores slowed the start-up runs. It no
 in turn. The last clean-clone run, at commit 59cfdaa, gave the same figures in 2340 s, over
 the 30-minute aim. The machine ran slower during that run, because the model bench's load
 deck took 571 to 640 s of CPU time against 281 to 342 s for the same deck in the run before,
-and the start-up runs took 21 to 23 minutes a corner. A 2-core machine should need about an
+and the start-up runs took 21 to 25 minutes a corner. A 2-core machine should need about an
 hour at the earlier speed, which has not been measured.
