@@ -15,7 +15,7 @@ sequencer of 34 sky130_fd_sc_hd cells times these stages from the pump clock and
 once the strong switch is on.
 
 The output is not regulated, so VOUT follows about -0.87 of VDD at 40 uA and about -0.99 of
-VDD with no load. No figure is trimmed.
+VDD with no load (extracted core, in the run of section 4). No figure is trimmed.
 
 2 Pins
 ======

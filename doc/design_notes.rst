@@ -210,20 +210,22 @@ A first block deck held one copy of the core and shifters for every point of the
 VNEG grid (56 copies). Its operating point had not finished after 10 minutes, and
 alterparam with reset parsed the kit devices again at every point (about 7 s each). One set
 of copies is now stepped through the grid with alter on its sources, and the block decks
-take 80 to 95 s of CPU a corner.
+took 87 to 92 s of CPU a corner in the clean-clone CI run at commit 6a3e343 (model bench,
+extracted core).
 
 ngspice exits with status 0 after a failed measure or a missing vector. The model bench
 therefore reads every log for error lines as well as the exit status, and stops the load
 deck running beside the block decks when either fails.
 
 The first model read 2.5 to 3.7 mV away from an exact solution of the ideal switched network
-with a finite Cout, and about 10 % high on the ripple. The load's share from Cfly flows
+with a finite Cout, and about 10 % high on the ripple (model against that solution, in the
+runs of tests/test_model.py while the model was written). The load's share from Cfly flows
 through the phase-B switches, and the ripple's peak comes only once the transfer has settled.
 Both terms are now in model/pump.py, and the tests hold the model to that exact solution.
 
 At ss_cold and 4 MHz the model's output turns back up with rising clock. Each phase loses
 about 95 ns to the dead time and the slow gate edges at that corner (conduction of 403 ns in
-phase A at 1 MHz), and this loss is held in seconds, so a phase conducts for only about 30 ns
+phase A at 1 MHz, model bench of the CI run at commit 6a3e343, extracted core), and this loss is held in seconds, so a phase conducts for only about 30 ns
 at 4 MHz.
 The model's clock sweep holds the dead time and the switch resistances at their values from
 the bench clock, which the datasheet states.
