@@ -6,7 +6,7 @@ PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := wv_pump wv_drvp wv_ls wv_drvn wv_bulk wv_cfly wv_cout
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
-SEQ        := build/seq/wv_seq.spice build/seq/wv_seq_run.ic
+SEQ        := build/seq/wv_seq_gates.v build/seq/wv_seq.spice build/seq/wv_seq_run.ic build/seq/wv_seq_burst.ic
 MODELS     := build/models/wv_pw2dn.spice
 LAYOUT     := build/layout/wv_core.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -36,14 +36,14 @@ build/models/wv_pw2dn.spice: scripts/pw2dn_rs0.py
 # sequencer as kit cells
 seq: $(SEQ)
 
-build/seq/wv_seq.json: rtl/wv_seq.sv scripts/synth_seq.tcl
+build/seq/wv_seq.json build/seq/wv_seq_gates.v &: rtl/wv_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
 	yosys -q -c scripts/synth_seq.tcl -l build/seq/synth.log
 
 build/seq/wv_seq.spice: build/seq/wv_seq.json scripts/seq2spice.py
 	python3 scripts/seq2spice.py build/seq/wv_seq.json build/seq
 
-build/seq/wv_seq_run.ic: build/seq/wv_seq.spice scripts/seq_run_ic.py
+build/seq/wv_seq_run.ic build/seq/wv_seq_burst.ic &: build/seq/wv_seq.spice scripts/seq_run_ic.py
 	python3 scripts/seq_run_ic.py build/seq xdut.xseq
 
 # drawn core, written to build/ only

@@ -5,6 +5,8 @@
 module wv_seq (
     input  logic CLK,
     input  logic RST_N,
+    input  logic BURST,
+    input  logic DET,
     output logic PUMP_EN,
     output logic HOLD,
     output logic WEAK,
@@ -28,6 +30,9 @@ module wv_seq (
     logic [4:0] count;
     logic [1:0] release_sync;
     logic       released;
+    logic [1:0] burst_sync;
+    logic       burst_on;
+    logic       pump_next;
     logic       count_enable;
     logic       count_done;
 
@@ -42,6 +47,16 @@ module wv_seq (
     end
 
     assign released = release_sync[1];
+
+    // Burst mode synchroniser
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            burst_sync <= 2'b00;
+        else
+            burst_sync <= {burst_sync[0], BURST};
+    end
+
+    assign burst_on = burst_sync[1];
 
     // Cycle counter
     // The count is never cleared. CHARGE runs it from 0 to 15 and leaves 16,
@@ -76,13 +91,33 @@ module wv_seq (
             state <= state_next;
     end
 
+    // Pump enable
+    // The register runs on the falling edge, so PUMP_EN changes only while
+    // CLK is low and the clock gate of the positive driver never passes a
+    // shortened high phase. DET is sampled here with no synchroniser. The
+    // clock gate ignores its enable while CLK is low, so a metastable
+    // PUMP_EN has half a period to settle before it is used.
+    always_comb begin
+        case (state)
+            ST_CHARGE, ST_GAP, ST_WEAK: pump_next = 1'b1;
+            ST_RUN:                     pump_next = !burst_on || DET;
+            default:                    pump_next = 1'b0;
+        endcase
+    end
+
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            PUMP_EN <= 1'b0;
+        else
+            PUMP_EN <= pump_next;
+    end
+
     // Output decode
     // HOLD and WEAK take RST_N directly. HOLD is then asserted from the start
     // of reset without a clock, and WEAK cannot pulse while bits 1 and 0 fall
     // together on a reset out of GAP. STRONG is decoded from all three bits,
     // so the unused code 111 turns on neither STRONG nor READY, and HOLD and
     // a bulk switch are never on together in any code.
-    assign PUMP_EN = state[0] || state[1];
     assign HOLD    = !RST_N || !state[1];
     assign WEAK    = RST_N && state[1] && !state[0];
     assign STRONG  = state[2] && state[1] && !state[0];
