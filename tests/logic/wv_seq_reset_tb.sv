@@ -17,13 +17,19 @@ module wv_seq_reset_tb;
 
     localparam int  RUN_EDGES = 70;
 
+    localparam logic [4:0] OUT_RESET = 5'b01000;
+
     // Copies of the sequencer
-    // 0: clock running from the start, RST_N high, then low between edges
-    // 1: clock stopped low, RST_N unknown, then low
-    // 2: clock stopped high, RST_N unknown, then low
-    // 3: clock undriven, RST_N unknown, then low and never released
+    // 0: clock running from the start, RST_N high, then low between edges,
+    //    BURST high and DET toggling throughout
+    // 1: clock stopped low, RST_N, BURST and DET unknown, then RST_N low
+    // 2: clock stopped high, RST_N, BURST and DET unknown, then RST_N low
+    // 3: clock undriven, RST_N, BURST and DET unknown, then RST_N low and
+    //    never released
     logic [COPIES-1:0] clk;
     logic [COPIES-1:0] rst_n;
+    logic [COPIES-1:0] burst;
+    logic [COPIES-1:0] det;
     wire  [COPIES-1:0] pump_en, hold, weak_on, strong_on, ready;
 
     bit   [COPIES-1:0] watched = 0;
@@ -36,6 +42,8 @@ module wv_seq_reset_tb;
         wv_seq dut (
             .CLK     (clk[copy]),
             .RST_N   (rst_n[copy]),
+            .BURST   (burst[copy]),
+            .DET     (det[copy]),
             .PUMP_EN (pump_en[copy]),
             .HOLD    (hold[copy]),
             .WEAK    (weak_on[copy]),
@@ -70,11 +78,19 @@ module wv_seq_reset_tb;
     endfunction
 
     // Periodic samples
-    // Outputs that never change after reset are still counted.
+    // Outputs that never change after reset are still counted, and every
+    // output must show RESET while RST_N is low.
     always #(PERIOD / 4.0) begin
         for (int copy = 0; copy < COPIES; copy++) begin
-            if (watched[copy])
+            if (watched[copy]) begin
                 count_unknown(copy, outputs_of(copy));
+                if (rst_n[copy] === 1'b0 && outputs_of(copy) !== OUT_RESET) begin
+                    if (failures < 20)
+                        $display("copy %0d at %0.3f ns: outputs %b under reset, expected %b",
+                                 copy, $realtime, outputs_of(copy), OUT_RESET);
+                    failures++;
+                end
+            end
             if (ready[copy] === 1'b1)
                 reached_run[copy] = 1'b1;
         end
@@ -91,6 +107,13 @@ module wv_seq_reset_tb;
     end
 
     // Copy 0
+    // DET moves every 300 ns, so never on a clock edge.
+    initial begin
+        burst[0] = 1'b1;
+        det[0] = 1'b0;
+        forever #(0.3 * PERIOD) det[0] = ~det[0];
+    end
+
     initial begin
         rst_n[0] = 1'b1;
         #(3.25 * PERIOD) rst_n[0] = 1'b0;
@@ -100,22 +123,29 @@ module wv_seq_reset_tb;
 
     // Copies 1 to 3
     // Copies 1 and 2 are released with their clock still stopped, and their
-    // clock is started later to run the sequence through to RUN. PUMP_EN
-    // depends on the state alone, so it shows that the registers start
-    // unknown.
+    // clock is started later to run the sequence through to RUN. BURST and
+    // DET become known at the release, copy 1 in a burst and copy 2 in
+    // continuous mode. PUMP_EN and STRONG come straight from registers, so
+    // they show that the registers start unknown.
     initial begin
         clk[1] = 1'b0;
         clk[2] = 1'b1;
         clk[3] = 1'bz;
         rst_n[3:1] = 'x;
+        burst[3:1] = 'x;
+        det[3:1] = 'x;
         #(5.0);
-        if (pump_en[3:1] !== 3'bxxx) begin
-            $display("registers did not start unknown, PUMP_EN %b", pump_en[3:1]);
+        if (pump_en[3:1] !== 3'bxxx || strong_on[3:1] !== 3'bxxx) begin
+            $display("registers did not start unknown, PUMP_EN %b STRONG %b",
+                     pump_en[3:1], strong_on[3:1]);
             failures++;
         end
         #(5.0) rst_n[3:1] = '0;
         #(RESET_DELAY) watched[3:1] = '1;
-        #(10.0 * PERIOD) rst_n[2:1] = '1;
+        #(10.0 * PERIOD);
+        burst[2:1] = 2'b01;
+        det[2:1] = 2'b01;
+        rst_n[2:1] = '1;
         #(3.0 * PERIOD);
         fork
             repeat (2 * RUN_EDGES) #(PERIOD / 2.0) clk[1] = ~clk[1];

@@ -12,6 +12,7 @@ module wv_seq_tb;
     localparam logic [4:0] OUT_GAP    = 5'b10000;
     localparam logic [4:0] OUT_WEAK   = 5'b10100;
     localparam logic [4:0] OUT_RUN    = 5'b10111;
+    localparam logic [4:0] OUT_PARKED = 5'b00111;
 
     localparam logic [2:0] ST_RESET   = 3'b000;
     localparam logic [2:0] ST_CHARGE  = 3'b001;
@@ -37,6 +38,8 @@ module wv_seq_tb;
 
     logic CLK;
     logic RST_N;
+    logic BURST;
+    logic DET;
     wire  PUMP_EN, HOLD, WEAK, STRONG, READY;
     wire  [4:0] outputs = {PUMP_EN, HOLD, WEAK, STRONG, READY};
 
@@ -50,6 +53,8 @@ module wv_seq_tb;
     wv_seq dut (
         .CLK     (CLK),
         .RST_N   (RST_N),
+        .BURST   (BURST),
+        .DET     (DET),
         .PUMP_EN (PUMP_EN),
         .HOLD    (HOLD),
         .WEAK    (WEAK),
@@ -82,6 +87,7 @@ module wv_seq_tb;
             OUT_GAP:    return "GAP";
             OUT_WEAK:   return "WEAK";
             OUT_RUN:    return "RUN";
+            OUT_PARKED: return "RUN parked";
             default:    return $sformatf("%b", code);
         endcase
     endfunction
@@ -99,13 +105,49 @@ module wv_seq_tb;
     endfunction
 
     // ------------------------------------------------------------------------
+    // Reference of PUMP_EN
+    // ------------------------------------------------------------------------
+
+    logic [1:0] burst_model;
+    logic       pump_model;
+
+    always @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            burst_model <= 2'b00;
+        else
+            burst_model <= {burst_model[0], BURST};
+    end
+
+    always @(negedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            pump_model <= 1'b0;
+        else
+            case (dut.state)
+                ST_CHARGE, ST_GAP, ST_WEAK: pump_model <= 1'b1;
+                ST_RUN:                     pump_model <= !burst_model[1] || DET;
+                default:                    pump_model <= 1'b0;
+            endcase
+    end
+
+    // PUMP_EN may move with CLK high only when RST_N clears it. The check
+    // runs at the instant of the change, so a move on the rising edge is
+    // seen with CLK already high.
+    always @(PUMP_EN) begin
+        if (armed) begin
+            checks++;
+            if (CLK !== 1'b0 && RST_N !== 1'b0)
+                fail($sformatf("PUMP_EN moved to %b with CLK %b", PUMP_EN, CLK));
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Checks on every change
     // ------------------------------------------------------------------------
     // Each check runs 1 ps after a change, once every zero-delay update of
     // that instant has settled. The bench never moves two inputs within 1 ps.
     // Checks start with the first assertion of RST_N.
 
-    always @(PUMP_EN, HOLD, WEAK, STRONG, READY, RST_N, dut.state) begin
+    always @(PUMP_EN, HOLD, WEAK, STRONG, READY, RST_N, dut.state, pump_model) begin
         #(SETTLE);
         if (armed)
             check_decode();
@@ -125,12 +167,16 @@ module wv_seq_tb;
             if (outputs !== OUT_RESET)
                 fail($sformatf("outputs %b under reset, expected %b", outputs, OUT_RESET));
         end else begin
+            // PUMP_EN is registered on the falling edge, so only the other
+            // four outputs follow the state at once.
+            if (PUMP_EN !== pump_model)
+                fail($sformatf("PUMP_EN %b, reference %b, state %b", PUMP_EN, pump_model, state));
             case (state)
-                ST_RESET:  if (outputs !== OUT_RESET)  fail($sformatf("outputs %b in RESET", outputs));
-                ST_CHARGE: if (outputs !== OUT_CHARGE) fail($sformatf("outputs %b in CHARGE", outputs));
-                ST_GAP:    if (outputs !== OUT_GAP)    fail($sformatf("outputs %b in GAP", outputs));
-                ST_WEAK:   if (outputs !== OUT_WEAK)   fail($sformatf("outputs %b in WEAK", outputs));
-                ST_RUN:    if (outputs !== OUT_RUN)    fail($sformatf("outputs %b in RUN", outputs));
+                ST_RESET:  if (outputs[3:0] !== OUT_RESET[3:0])  fail($sformatf("outputs %b in RESET", outputs));
+                ST_CHARGE: if (outputs[3:0] !== OUT_CHARGE[3:0]) fail($sformatf("outputs %b in CHARGE", outputs));
+                ST_GAP:    if (outputs[3:0] !== OUT_GAP[3:0])    fail($sformatf("outputs %b in GAP", outputs));
+                ST_WEAK:   if (outputs[3:0] !== OUT_WEAK[3:0])   fail($sformatf("outputs %b in WEAK", outputs));
+                ST_RUN:    if (outputs[3:0] !== OUT_RUN[3:0])    fail($sformatf("outputs %b in RUN", outputs));
                 default:
                     if ({WEAK, STRONG, READY} !== 3'b000)
                         fail($sformatf("outputs %b in unused state %b", outputs, state));
@@ -141,16 +187,17 @@ module wv_seq_tb;
     // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
-    // A cycle is a rising edge a quarter period in, a sample at the half, and
-    // a falling edge at three quarters. RST_N moves only between cycles or,
-    // with the clock held high, at the half.
+    // A cycle is a rising edge a quarter period in, a falling edge at three
+    // quarters and a sample an eighth later, once PUMP_EN has taken the
+    // falling edge. RST_N, BURST and DET move only between cycles or, with
+    // the clock held high, at the half.
 
     task automatic clock_cycle(output logic [4:0] sample);
         #(QUARTER) CLK = 1'b1;
         edges_since_release++;
-        #(QUARTER) sample = outputs;
-        #(QUARTER) CLK = 1'b0;
-        #(QUARTER);
+        #(2.0 * QUARTER) CLK = 1'b0;
+        #(QUARTER / 2.0) sample = outputs;
+        #(QUARTER / 2.0);
     endtask
 
     task automatic advance(input int cycles, input string label);
@@ -186,6 +233,13 @@ module wv_seq_tb;
         if (HOLD !== 1'b1)
             fail($sformatf("%s: HOLD %b at once after RST_N fell", label, HOLD));
         expect_outputs(OUT_RESET, {label, ", at once after RST_N fell"});
+
+        // The BURST synchroniser shows at no output before RUN, so it is
+        // read inside the design.
+        checks++;
+        if (dut.burst_sync !== 2'b00)
+            fail($sformatf("%s: BURST synchroniser %b at once after RST_N fell", label,
+                           dut.burst_sync));
         if (mode == 0) begin
             #(PERIOD - SETTLE);
             repeat (4) begin
@@ -202,9 +256,9 @@ module wv_seq_tb;
     endtask
 
     // Releases RST_N in the given clock mode and checks the whole sequence by
-    // the counted length of each phase. With the clock stopped the outputs
-    // must stay in RESET until it restarts.
-    task automatic check_sequence(input int mode, input string label);
+    // the counted length of each phase, ending in run_code. With the clock
+    // stopped the outputs must stay in RESET until it restarts.
+    task automatic check_sequence(input int mode, input logic [4:0] run_code, input string label);
         logic [4:0] sample;
         logic [4:0] codes   [0:15];
         int         lengths [0:15];
@@ -231,7 +285,7 @@ module wv_seq_tb;
                 lengths[phases] = 1;
                 phases++;
             end
-            if (sample === OUT_RUN) begin
+            if (sample === run_code) begin
                 if (lengths[phases - 1] == 1)
                     run_count = dut.count;
                 else if (dut.count !== run_count)
@@ -245,7 +299,7 @@ module wv_seq_tb;
             || codes[1] !== OUT_CHARGE || lengths[1] != CHARGE_CYCLES
             || codes[2] !== OUT_GAP    || lengths[2] != GAP_CYCLES
             || codes[3] !== OUT_WEAK   || lengths[3] != WEAK_CYCLES
-            || codes[4] !== OUT_RUN    || lengths[4] != RUN_CYCLES) begin
+            || codes[4] !== run_code   || lengths[4] != RUN_CYCLES) begin
             fail($sformatf("%s: sequence after release", label));
             for (int index = 0; index < phases; index++)
                 $display("    %-7s %0d cycles", phase_name(codes[index]), lengths[index]);
@@ -306,12 +360,138 @@ module wv_seq_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Burst mode
+    // ------------------------------------------------------------------------
+
+    // Resets, then runs the sequence with BURST low into RUN.
+    task automatic enter_run(input string label);
+        assert_reset(0, {label, ", preparation"});
+        BURST = 1'b0;
+        DET = 1'b1;
+        release_reset();
+        advance(RUN_FIRST + 1, label);
+    endtask
+
+    // Runs whole cycles and checks PUMP_EN after the last one.
+    task automatic cycles_then_pump(input int cycles, input logic expected, input string label);
+        logic [4:0] sample;
+        repeat (cycles) clock_cycle(sample);
+        checks++;
+        if (sample !== {expected, OUT_RUN[3:0]})
+            fail($sformatf("%s: outputs %b, expected PUMP_EN %b in RUN", label, sample, expected));
+    endtask
+
+    // One cycle in RUN with BURST synchronised. DET takes det_value at
+    // det_time into the cycle. PUMP_EN must hold its value up to the falling
+    // edge, then show DET as it was at that edge for the rest of the cycle.
+    task automatic det_cycle(input logic det_value, input real det_time, input string label);
+        logic held;
+        logic taken;
+        logic det_at_edge;
+        held = PUMP_EN;
+        det_at_edge = (det_time < 3.0 * QUARTER) ? det_value : DET;
+        fork
+            #(det_time) DET = det_value;
+            begin
+                #(QUARTER) CLK = 1'b1;
+                edges_since_release++;
+                #(2.0 * QUARTER - SETTLE);
+                checks++;
+                if (PUMP_EN !== held)
+                    fail($sformatf("%s: PUMP_EN %b before the falling edge, was %b", label,
+                                   PUMP_EN, held));
+                #(SETTLE) CLK = 1'b0;
+                #(SETTLE) taken = PUMP_EN;
+                checks++;
+                if (taken !== det_at_edge)
+                    fail($sformatf("%s: PUMP_EN %b after the falling edge, DET was %b", label,
+                                   taken, det_at_edge));
+                #(QUARTER - 2.0 * SETTLE);
+                checks++;
+                if (PUMP_EN !== taken || READY !== 1'b1)
+                    fail($sformatf("%s: PUMP_EN %b READY %b at the end of the cycle", label,
+                                   PUMP_EN, READY));
+            end
+        join
+    endtask
+
+    // BURST passes two rising edges, then PUMP_EN follows DET on every
+    // falling edge, including a DET edge just before it. Lowering BURST
+    // brings back PUMP_EN after the same two edges, whatever DET does.
+    task automatic check_burst_run();
+        localparam int PATTERN_CYCLES = 24;
+        logic [PATTERN_CYCLES-1:0] pattern;
+        real  det_times [0:3];
+        string label;
+        label = "burst in RUN";
+        pattern = 24'b1011_0010_1110_0100_0110_1001;
+        det_times = '{2.0 * QUARTER, 3.0 * QUARTER - 10.0, 3.5 * QUARTER, 0.5 * QUARTER};
+
+        enter_run(label);
+        DET = 1'b0;
+        cycles_then_pump(1, 1'b1, {label, ", first edge after BURST rose"});
+        BURST = 1'b1;
+        cycles_then_pump(1, 1'b1, {label, ", first edge after BURST rose"});
+        cycles_then_pump(1, 1'b0, {label, ", second edge after BURST rose"});
+        cycles_then_pump(3, 1'b0, {label, ", parked"});
+
+        for (int index = 0; index < PATTERN_CYCLES; index++)
+            det_cycle(pattern[index], det_times[index % 4],
+                      $sformatf("%s, DET cycle %0d", label, index));
+
+        DET = 1'b0;
+        cycles_then_pump(1, 1'b0, {label, ", DET low"});
+        BURST = 1'b0;
+        cycles_then_pump(1, 1'b0, {label, ", first edge after BURST fell"});
+        cycles_then_pump(1, 1'b1, {label, ", second edge after BURST fell"});
+        cycles_then_pump(3, 1'b1, {label, ", BURST low with DET low"});
+    endtask
+
+    // With BURST high from before release, CHARGE, GAP and WEAK must run as
+    // in continuous mode while DET toggles, and RUN then parks the pump.
+    task automatic check_burst_start(input bit toggle, input string label);
+        assert_reset(0, {label, ", preparation"});
+        BURST = 1'b1;
+        DET = 1'b0;
+        fork
+            check_sequence(0, OUT_PARKED, label);
+            if (toggle) begin
+                // Every 300 ns keeps each move at least 50 ns from a clock
+                // edge, and DET is low again before the first falling edge
+                // in RUN.
+                forever begin
+                    #(0.3 * PERIOD);
+                    if (dut.state === ST_RUN)
+                        break;
+                    DET = !DET;
+                end
+                DET = 1'b0;
+            end
+        join
+    endtask
+
+    // RST_N in RUN with BURST high, parked or in a burst, in each clock
+    // mode. The sequence that follows keeps BURST and DET where they were.
+    task automatic check_burst_reset(input int mode, input bit parked);
+        string label;
+        label = $sformatf("reset in mode %0d while %s", mode, parked ? "parked" : "in a burst");
+        enter_run(label);
+        BURST = 1'b1;
+        DET = !parked;
+        cycles_then_pump(3, !parked, label);
+        assert_reset(mode, label);
+        check_sequence(mode, parked ? OUT_PARKED : OUT_RUN, label);
+        BURST = 1'b0;
+        DET = 1'b1;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Test sequence
     // ------------------------------------------------------------------------
 
     localparam int STOPS = 12;
     localparam int CONTEXTS = 4;
-    localparam int CASES_PLANNED = 2 + 3 * STOPS + 3 * CONTEXTS + 3;
+    localparam int CASES_PLANNED = 2 + 3 * STOPS + 3 * CONTEXTS + 3 + 1 + 2 + 6;
 
     int stop_edges [0:STOPS-1];
     int context_edges [0:CONTEXTS-1];
@@ -325,6 +505,8 @@ module wv_seq_tb;
         cases_done = 0;
         edges_since_release = 0;
         CLK = 1'b0;
+        BURST = 1'b0;
+        DET = 1'b1;
 
         // Power-up with no clock
         // RST_N is low from the first nanosecond and the clock has not
@@ -340,7 +522,7 @@ module wv_seq_tb;
         cases_done++;
 
         // First sequence
-        check_sequence(0, "first sequence");
+        check_sequence(0, OUT_RUN, "first sequence");
         cases_done++;
 
         // Reset in every phase
@@ -353,7 +535,7 @@ module wv_seq_tb;
                 release_reset();
                 advance(stop_edges[stop], label);
                 assert_reset(mode, label);
-                check_sequence(mode, label);
+                check_sequence(mode, OUT_RUN, label);
                 cases_done++;
             end
         end
@@ -373,6 +555,20 @@ module wv_seq_tb;
             if (code == ST_RUN)
                 continue;
             check_unused(code[2:0], 60, 1'b1);
+            cases_done++;
+        end
+
+        // Burst mode
+        check_burst_run();
+        cases_done++;
+        check_burst_start(1'b0, "BURST high from release, DET low");
+        cases_done++;
+        check_burst_start(1'b1, "BURST high from release, DET toggling");
+        cases_done++;
+        for (int mode = 0; mode < 3; mode++) begin
+            check_burst_reset(mode, 1'b1);
+            cases_done++;
+            check_burst_reset(mode, 1'b0);
             cases_done++;
         end
 
