@@ -1,7 +1,6 @@
 #------------------------------------------------------------
 # test_seq_ic.py   Flop states solved from the kit netlist
 #------------------------------------------------------------
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,8 +12,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import seq_run_ic  # noqa: E402
 from seq2spice import KIT_SPICE, NetlistError, kit_subckts  # noqa: E402
-
-pytestmark = pytest.mark.skipif(not os.path.exists(KIT_SPICE), reason="no kit cell netlist")
 
 
 @pytest.fixture(scope="module")
