@@ -14,16 +14,24 @@ rclk   clk_s clk   1k
 vrst   rst_s 0     {vdd}
 rrst   rst_s rst_n 1k
 
-xdut   vdd 0 clk rst_n ready vout  wilvane
+* BURST low unless a row sets burst = 1
+.param burst = 0
+vbst   bst_s 0     {burst * vdd}
+rbst   bst_s burst 1k
+
+xdut   vdd 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=1.883e6
 
 * Start near the settled output: Cout, well and flying capacitor charged,
 * the sequencer in RUN. The strong gate is left at 0 V, so the strong
 * switch already conducts and its gate rises within the first periods.
+* The detector's tap starts on its divider line, so DET is settled when
+* BURST is high.
 .param vstart = {-(vdd - 0.22)}
 .ic v(vdd)={vdd} v(vsrc)={vdd} v(rst_n)={vdd}
 .ic v(vout)={vstart} v(xdut.vneg)={vstart} v(xdut.vneg_c)={vstart}
 .ic v(xdut.cfp)={vdd} v(xdut.cfp_c)={vdd} v(xdut.cfm)=0 v(xdut.cfm_c)=0
+.ic v(xdut.xdet.tap)={vstart + (vdd - vstart) * 0.93 / 1.93}
 
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.

@@ -13,8 +13,10 @@ vclk   clk_s 0     pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk   clk_s clk   1k
 vrst   rst_s 0     {vdd}
 rrst   rst_s rst_n 1k
+vbst   bst_s 0     0
+rbst   bst_s burst 1k
 
-xdut   vdd 0 clk rst_n ready vout  wilvane
+xdut   vdd 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=1.883e6 iload=0
 
 * Start near the settled output: Cout, well and flying capacitor charged,

@@ -13,8 +13,9 @@ cdec   vdd   0     10n
 vclk   clk_s 0     pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk   clk_s clk   1k
 rrst   0     rst_n 1k
+rbst   0     burst 1k
 
-xdut   vdd 0 clk rst_n ready vout  wilvane
+xdut   vdd 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 
 * Tight charge and relative tolerances: with the defaults the kit

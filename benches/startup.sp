@@ -14,8 +14,10 @@ vclk   clk_s 0     pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk   clk_s clk   1k
 vrst   rst_s 0     pwl(0 0 5u 0 5.002u {vdd})
 rrst   rst_s rst_n 1k
+vbst   bst_s 0     0
+rbst   bst_s burst 1k
 
-xdut   vdd 0 clk rst_n ready vout  wilvane
+xdut   vdd 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 
 * only VDD starts charged, every other node at 0 V

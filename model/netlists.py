@@ -12,7 +12,7 @@ from pathlib import Path
 
 from model.measure import MeasureError, spice_number
 
-CELLS = ("wv_core", "wv_ls", "wv_cfly", "wv_cout")
+CELLS = ("wv_core", "wv_ls", "wv_cfly", "wv_cout", "wv_det")
 OUT_OF_SLICE = ("wv_seq", "wv_cfly", "wv_cout")
 
 # test currents, in the direction that each switch carries in its phase

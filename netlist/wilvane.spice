@@ -7,12 +7,17 @@
 .include ../build/xschem/wv_ls.spice
 .include ../build/xschem/wv_cfly.spice
 .include ../build/xschem/wv_cout.spice
+.include ../build/xschem/wv_det.spice
 .include ../build/seq/wv_seq.spice
 
-.subckt wilvane VDD GND CLK RST_N READY VOUT
+.subckt wilvane VDD GND CLK RST_N BURST READY VOUT
 
 * sequencer, kit cells
-xseq   CLK RST_N pump_en hold weak strong READY VDD GND   wv_seq
+xseq   CLK RST_N BURST det pump_en hold weak strong READY VDD GND   wv_seq
+
+* level detector of burst mode
+xdet   VOUT det_d VDD GND   wv_det
+xwdt   det_d det GND   wv_wire r=20 c=20f
 
 * level shifters to VNEG
 xlspa  pa     ina     ina_b     VDD GND vneg   wv_ls

@@ -1,0 +1,111 @@
+*------------------------------------------------------------
+* burst.sp   One burst period with BURST high
+*------------------------------------------------------------
+.include ../netlist/wilvane.spice
+.include load.inc
+.include ../build/seq/wv_seq_burst.ic
+
+* load current, start ratio and the longest transient
+.param iload  = 2u
+.param kstart = 0.9165
+.param tmax   = 200u
+.csparam iload_a = {iload}
+.csparam tmax_s  = {tmax}
+
+vsup   vsrc  0     {vdd}
+rsup   vsrc  vdd   1
+cdec   vdd   0     10n
+
+vclk   clk_s 0     pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk   clk_s clk   1k
+vrst   rst_s 0     {vdd}
+rrst   rst_s rst_n 1k
+vbst   bst_s 0     {vdd}
+rbst   bst_s burst 1k
+
+xdut   vdd 0 clk rst_n burst ready vout  wilvane
+xload  vout vdd 0  wv_load area=1.883e6 iload={iload}
+
+* Start parked in RUN just above the upper threshold, so DET rises at
+* once and the first burst starts on the first falling edge. The tap is
+* set on its divider line, because a wrong tap decays only through
+* Ra || Rb into the compensation capacitors, over hundreds of us.
+.param vstart = {-kstart * vdd}
+.ic v(vdd)={vdd} v(vsrc)={vdd} v(rst_n)={vdd} v(burst)={vdd}
+.ic v(vout)={vstart} v(xdut.vneg)={vstart} v(xdut.vneg_c)={vstart}
+.ic v(xdut.cfp)={vdd} v(xdut.cfp_c)={vdd} v(xdut.cfm)=0 v(xdut.cfm_c)=0
+.ic v(xdut.xdet.tap)={vstart + (vdd - vstart) * 0.93 / 1.93}
+
+* Tight charge and relative tolerances: with the defaults the kit
+* flip-flops of the sequencer can latch the wrong level on a clock edge.
+.option reltol=3e-4 chgtol=1e-16
+
+.control
+set num_threads=1
+save v(vout) v(vsrc) i(vsup) v(xdut.pump_en) v(xdut.det)
+
+* first burst start, its end, then the second burst start, each at
+* 0.8 V on PUMP_EN, between the rails at every corner
+stop when v(xdut.pump_en) > 0.8
+tran 2n $&tmax_s 0 10n uic
+let t_start1 = time[length(time) - 1]
+delete all
+stop when v(xdut.pump_en) < 0.8
+resume
+let t_park = time[length(time) - 1]
+delete all
+stop when v(xdut.pump_en) > 0.8
+resume
+let t_start2 = time[length(time) - 1]
+
+* 1 us more, to the peak that follows the second start
+let t_end = t_start2 + 1u
+delete all
+stop when time > $&t_end
+resume
+let vddv = vecmax(v(vsrc))
+let t_low = t_park - 1u
+let tlimit = 0.999 * tmax_s
+
+* waveform for the datasheet's plot, left in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata burst_wave.txt v(vout) v(xdut.det) v(xdut.pump_en)
+
+if t_start2 >= tlimit
+  echo "error: no second burst start within the transient"
+else
+  if t_park <= t_start1
+    echo "error: the first burst did not end"
+  else
+    * Output extremes from the last phase B of the first burst to 1 us
+    * after the second start, so the start's own settling is left out
+    * and the rise through the restart latency is taken in full.
+    meas tran vhi max v(vout) from=$&t_low to=$&t_end
+    meas tran vlo min v(vout) from=$&t_low to=$&t_end
+
+    * supply current over the whole period from one burst start to the next
+    meas tran iin avg i(vsup) from=$&t_start1 to=$&t_start2
+    meas tran ipark avg i(vsup) from=$&t_park to=$&t_start2
+    meas tran qburst integ i(vsup) from=$&t_start1 to=$&t_park
+    let ratio = -vhi / vddv
+    let ripple_mv = (vhi - vlo) * 1000
+    let period_us = (t_start2 - t_start1) * 1e6
+    let on_us = (t_park - t_start1) * 1e6
+    let idd_ua = -iin * 1e6
+    let idd_net_ua = idd_ua - iload_a * 1e6
+    let parked_ua = -ipark * 1e6
+    let burst_pc = -qburst * 1e12
+    echo "period_us = $&period_us"
+    echo "on_us = $&on_us"
+    echo "ratio = $&ratio"
+    echo "ripple_mv = $&ripple_mv"
+    echo "idd_ua = $&idd_ua"
+    echo "idd_net_ua = $&idd_net_ua"
+    echo "parked_ua = $&parked_ua"
+    echo "burst_pc = $&burst_pc"
+  end
+end
+rusage time
+.endc
+.end
