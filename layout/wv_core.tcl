@@ -327,6 +327,9 @@ proc bulk {} {
 
     fet hold right Mhold $N 8 0.5 2 GND HOLD VOUT
 
+    # ramp clamp, a thin-oxide diode sharing the hold p-well at VOUT
+    fet hold right Mclamp sky130_fd_pr__nfet_01v8_lvt 400 0.35 40 GND VOUT VOUT
+
     fet mvn left  Mweak   $N 2  0.5 1 weak_mid WEAK VNEG
     fet mvn left  Mstrong $N 40 0.5 4 VOUT strong_gate VNEG
     fet mvn left  Mdown   $N 4  0.5 1 strong_gate strong_inv VNEG

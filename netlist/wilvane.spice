@@ -39,7 +39,7 @@ xcore  CLK pump_en pa pb ina_c inb_c hold_c weak_c strong_c cfp_c cfm_c vneg_c V
 * p-wells of the core in their deep n-wells at VDD, at the drawn areas,
 * since the extraction gives no well junctions
 xpwcore vneg_c VDD wv_pwell area=4736 perim=414
-xpwhold VOUT   VDD wv_pwell area=74   perim=35
+xpwhold VOUT   VDD wv_pwell area=551  perim=100
 
 * MIM arrays, met3 straps of about 300 um, 20 um wide
 xwfp   cfp_c  cfp    GND  wv_wire r=0.7 c=100f

@@ -27,6 +27,19 @@ T {W=8 nf=2: 530 ohm at ff_hot and 800 ohm at ss 105 C, 1 kohm limit} -140 -390 
 T {The body sits in its own p-well tied to VOUT. With the body at VNEG,
 the body effect near -1.6 V at ss_cold would leave too little overdrive.
 Off, the gate is at VNEG, never above VOUT.} -140 -350 0 0 0.2 0.2 {}
+T {ramp clamp} -360 -1040 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -920 0 0 {name=Mclamp L=0.35 W=400 nf=40 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -280 -950 0 1 {name=l45 lab=GND}
+C {lab_pin.sym} -280 -890 0 1 {name=l46 lab=VOUT}
+C {lab_pin.sym} -320 -920 0 0 {name=l47 lab=VOUT}
+C {lab_pin.sym} -280 -920 0 1 {name=l48 lab=VOUT}
+T {W=400 nf=40: ramp peak 0.48 V at ss_cold, 42 nA at ff_hot, 4x the width gains 40 mV} -140 -990 0 0 0.2 0.2 {}
+T {Gate, source and body sit on VOUT in the hold p-well, so the diode
+conducts while VDD ramps, before any gate can drive the hold device,
+and its thin oxide never sees more than 1.98 V.} -140 -950 0 0 0.2 0.2 {}
 T {weak path} 440 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 -480 0 0 {name=Rweak L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 -510 0 0 {name=l5 lab=VOUT}
