@@ -52,9 +52,7 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/wv_core.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wv_core.tcl </dev/null >build/magic.log 2>&1 \
-	  || { tail -20 build/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/magic.log; echo "error: no $@"; exit 1; }
-	@! grep '^error' build/magic.log || { rm -f $@; exit 1; }
+	  || { tail -20 build/magic.log; rm -f $@; exit 1; }
 	@grep '^wv_core:' build/magic.log
 
 # picture of the drawn core for the datasheet

@@ -3,6 +3,17 @@
 #------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/wv_core.tcl
 
+# Magic reads stdin after a script fails and then exits with 0, so the
+# script sources itself under catch and ends magic with 1 on any error.
+if {![info exists drawing]} {
+    set drawing [info script]
+    if {[catch {source $drawing} message]} {
+        puts stderr "error: $errorInfo"
+        exit 1
+    }
+    quit -noprompt
+}
+
 # a fresh folder, so that no cell of an earlier run is loaded
 set out [file normalize build/layout]
 file delete -force $out
@@ -96,6 +107,9 @@ proc gen {type name tweak params} {
         set h [magic::get_gencell_hash [sky130::${type}_check $p]]
         if {![info exists GEN($h)] || $GEN($h) eq $p} { break }
         dict set p $tweak "[dict get $p $tweak]0"
+    }
+    if {[info exists GEN($h)] && $GEN($h) ne $p} {
+        error "$name: no cell name apart from an earlier size"
     }
     set GEN($h) $p
     box values 0 0 0 0
@@ -607,10 +621,14 @@ foreach net [array names USED] {
     lassign [split $net ,] n c
     set NCH($n) [expr {[info exists NCH($n)] ? $NCH($n) + 1 : 1}]
 }
-foreach n [array names NCH] {
+set unjoined {}
+foreach n [lsort [array names NCH]] {
     if {($NCH($n) > 1 || [lsearch -exact $ports $n] >= 0) && ![info exists SPINE($n)]} {
-        puts stderr "error: net $n needs a spine"
+        lappend unjoined $n
     }
+}
+if {[llength $unjoined]} {
+    error "nets without a spine: [join $unjoined {, }]"
 }
 
 select top cell
@@ -618,4 +636,4 @@ lassign [box values] x1 y1 x2 y2
 puts "wv_core: [magic::i2u [expr {$x2 - $x1}]] um by [magic::i2u [expr {$y2 - $y1}]] um"
 writeall force
 gds write wv_core.gds
-quit -noprompt
+if {![file exists wv_core.gds]} { error "no wv_core.gds written" }
