@@ -11,7 +11,6 @@ doc/curve_load.png, doc/curve_supply.png and doc/curve_clock.png.
 Usage: python3 -m model.curves [--runs DIR ...] [--values CSV] [--out DIR]
 """
 import argparse
-import csv
 import json
 import sys
 import tomllib
@@ -22,6 +21,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import FixedFormatter, FixedLocator, NullLocator  # noqa: E402
+
+from model.measure import MeasureError, read_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/wilvane/spec/model"
@@ -62,27 +63,21 @@ def model_runs(folders, names):
 
 def transistor_values(path):
     """values.csv as {(row, corner, vdd or None): (value, netlist)}."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"no values table {path}")
+    try:
+        records = read_values(path)
+    except MeasureError as error:
+        raise InputError(str(error)) from None
     table = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise InputError(f"{path} lacks the columns row, where, value, netlist")
-        for line in reader:
-            where = line["where"].split()
-            if not where:
-                continue
-            vdd = None
-            for item in where[1:]:
-                if item.startswith("vdd="):
+    for record in records:
+        vdd = None
+        for item in record["where"].split()[1:]:
+            if item.startswith("vdd="):
+                try:
                     vdd = float(item[4:])
-            try:
-                table[(line["row"], where[0], vdd)] = (float(line["value"]), line["netlist"])
-            except ValueError:
-                raise InputError(f"{path}: value {line['value']!r} of {line['row']} "
-                                 "is no number") from None
+                except ValueError:
+                    raise InputError(f"{path}: {record['row']} at {record['where']!r} "
+                                     "has no number for vdd") from None
+        table[(record["row"], record["corner"], vdd)] = (record["value"], record["netlist"])
     return table
 
 

@@ -6,6 +6,7 @@
 Every reader raises MeasureError on a missing, empty or garbled input, so
 that a figure that cannot be read is never taken as zero.
 """
+import csv
 import math
 import re
 from pathlib import Path
@@ -111,6 +112,55 @@ def column(table, name):
     if name not in table:
         raise MeasureError(f"no column {name}")
     return table[name]
+
+
+#------------------------------------------------------------
+# signoff values
+#------------------------------------------------------------
+VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+
+def read_values(path):
+    """signoff's values.csv, one dict a line, with the value as a float.
+
+    Each record also carries its corner, the first word of where (such as
+    "ss_cold vdd=1.62" or "tt sample 3").
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no values table {path}")
+    records = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        try:
+            names = reader.fieldnames or []
+            missing = [name for name in VALUE_COLUMNS if name not in names]
+            if missing:
+                raise MeasureError(f"{path} has no column " + ", ".join(missing))
+            for record in reader:
+                line = reader.line_num
+                if None in record or None in record.values():
+                    raise MeasureError(f"{path} line {line} does not hold the "
+                                       f"{len(names)} fields of the header")
+                if not record["row"] or not record["where"].split():
+                    raise MeasureError(f"{path} line {line} has no row or no corner")
+                try:
+                    number = float(record["value"])
+                except ValueError:
+                    raise MeasureError(f"{path} line {line}: value {record['value']!r} "
+                                       f"of {record['row']} is not a number") from None
+                if not math.isfinite(number):
+                    raise MeasureError(f"{path} line {line}: value of {record['row']} "
+                                       "is not finite")
+                records.append({"row": record["row"], "where": record["where"],
+                                "corner": record["where"].split()[0].rstrip(","),
+                                "value": number, "unit": record["unit"],
+                                "netlist": record["netlist"]})
+        except csv.Error as error:
+            raise MeasureError(f"{path} cannot be read: {error}") from None
+    if not records:
+        raise MeasureError(f"{path} holds no values")
+    return records
 
 
 #------------------------------------------------------------

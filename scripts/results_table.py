@@ -3,10 +3,13 @@
 # results_table.py   Datasheet results table from sign-off values
 # ============================================================================
 import argparse
-import csv
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.measure import MeasureError, read_values  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -36,23 +39,14 @@ def load_rows(config, locked=False):
 
 def load_values(path):
     """Values by row and corner, mismatch samples as a list."""
-    if not Path(path).is_file():
-        sys.exit(f"error: {path} is missing; run `make test` first")
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            sys.exit(f"error: {path} has no row, where and value columns")
-        for record in reader:
-            corner = record["where"].split()[0] if record["where"] else ""
-            if record["value"] == "":
-                continue
-            by_corner = values.setdefault(record["row"], {})
-            if "sample" in record["where"]:
-                by_corner.setdefault(corner, []).append(float(record["value"]))
-            else:
-                # a row that two benches' lines print at one corner keeps its first
-                by_corner.setdefault(corner, float(record["value"]))
+    for record in read_values(path):
+        by_corner = values.setdefault(record["row"], {})
+        if "sample" in record["where"]:
+            by_corner.setdefault(record["corner"], []).append(record["value"])
+        else:
+            # a row that two benches' lines print at one corner keeps its first
+            by_corner.setdefault(record["corner"], record["value"])
     return values
 
 
@@ -122,10 +116,13 @@ def main():
     parser.add_argument("--out", default="doc/results.rst")
     parser.add_argument("--build", default="build/signoff")
     args = parser.parse_args()
-    groups = [
-        table("signoff/wilvane.toml", f"{args.build}/wilvane/spec/values.csv"),
-        table("signoff/wv_core.toml", f"{args.build}/wv_core/spec/values.csv"),
-    ]
+    try:
+        groups = [
+            table("signoff/wilvane.toml", f"{args.build}/wilvane/spec/values.csv"),
+            table("signoff/wv_core.toml", f"{args.build}/wv_core/spec/values.csv"),
+        ]
+    except MeasureError as error:
+        sys.exit(f"error: {error}; run `make test` first")
     Path(args.out).write_text(render(groups, args.run))
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from model.measure import (MeasureError, crossings, efficiency, first_crossing, integral,
                            log_failures, mean, on_time, parse_figures, peak_to_peak,
-                           read_wrdata, require, ripple, spice_number, worst)
+                           read_values, read_wrdata, require, ripple, spice_number, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -70,6 +70,42 @@ def test_table_columns(known):
 def test_a_bad_table_raises(name):
     with pytest.raises(MeasureError):
         read_wrdata(CASES / name)
+
+
+#------------------------------------------------------------
+# signoff values
+#------------------------------------------------------------
+def test_values_of_the_known_table():
+    records = read_values(CASES / "values.csv")
+    assert len(records) == 10
+    assert records[0] == {"row": "noload_ratio", "where": "tt", "corner": "tt",
+                          "value": 0.9871, "unit": "V/V", "netlist": "extracted"}
+    assert records[4]["where"] == "ss_cold vdd=1.62"
+    assert records[4]["corner"] == "ss_cold"
+    assert records[4]["value"] == -1.3656
+    assert [record["value"] for record in records if record["row"] == "ripple"] == \
+        [56.04, 53.00, 60.40]
+    assert (records[-1]["row"], records[-1]["value"], records[-1]["unit"]) == \
+        ("efficiency", 65.95, "%")
+
+
+def test_values_of_mismatch_samples():
+    records = read_values(CASES / "values_samples.csv")
+    assert [record["corner"] for record in records] == ["tt", "ss_cold", "ff_hot", "tt", "tt", "tt"]
+    assert records[1]["value"] == 39.667
+    assert records[4]["where"] == "tt sample 2"
+    assert records[4]["value"] == 26.191
+    assert {record["netlist"] for record in records} == {"layout"}
+
+
+@pytest.mark.parametrize("name, message", [("values_garbled.csv", "0.98x71"),
+                                           ("values_no_netlist.csv", "netlist"),
+                                           ("values_short_row.csv", "line 3"),
+                                           ("load_log.txt", "no column"),
+                                           ("absent.csv", "no values table")])
+def test_a_bad_values_table_raises(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_values(CASES / name)
 
 
 #------------------------------------------------------------
