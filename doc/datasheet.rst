@@ -74,7 +74,10 @@ test run the RTL and the synthesised gate netlist in Icarus. The flow takes the 
 the kit's stock OpenROAD flow to a routed block and times it at the slow (ss, 1.60 V, -40 C and
 100 C) and fast (ff, 1.95 V, -40 C and 100 C) Liberty corners with a 5 % derate and CLK at
 250 ns. The ramp row is out of reach after three recorded attempts and stays on the list of
-open items (section 8). The dead-time rows belong to the drawn core's own configuration.
+open items (section 8). Its figures in the table come from the core before the ramp clamp of
+wv_bulk was drawn. With the clamp, the ramp bench on the extracted layout (`signoff sim
+signoff/wilvane.toml ramp`, one run a corner) gives 0.427 V at tt, 0.479 V at ss_cold and
+0.367 V at ff_hot. The dead-time rows belong to the drawn core's own configuration.
 
 The model bench printed the figures below in the same run, with the model's parameters from
 block simulations of the same netlists at each corner (at the corner's own VDD, 40 uA and
@@ -137,10 +140,12 @@ of WEAK, when READY rises.
 7 Layout
 ========
 
-The drawn core is 188 by 250 um (47,053 um2). The VNEG p-well and the hold device's VOUT p-well
-each sit in a deep n-well ringed on VDD, and the core passes Magic's full rules, the kit's
-KLayout deck and LVS against its schematic in the run of section 4. The MIM arrays (about
-0.1 mm2 for Cfly and 0.15 mm2 for Cout) are not drawn.
+The drawn core is 188 by 257 um (48,426 um2) with the ramp clamp. The VNEG p-well and the
+hold device's VOUT p-well each sit in a deep n-well ringed on VDD, and the ramp clamp shares
+the VOUT p-well. The core passes Magic's full rules, the kit's KLayout deck and LVS against
+its schematic in the run of section 4, and again with the clamp drawn (`signoff run
+signoff/wv_core.toml`). The MIM arrays (about 0.1 mm2 for Cfly and 0.15 mm2 for Cout) are
+not drawn.
 
 .. image:: wv_core_layout.png
 
@@ -149,9 +154,9 @@ KLayout deck and LVS against its schematic in the run of section 4. The MIM arra
 
 - RST_N must be low while VDD ramps, because the sequencer has no power-on reset of its own.
 - During a supply ramp from 0 V in 10 us with RST_N low, VOUT rises with VDD through the well
-  diode before any device of the IP conducts, to 0.74 V at tt, 0.84 V at ss_cold and 0.61 V at ff_hot (ramp bench, extracted core, run of
-  section 4). This is above the +0.2 V that the
-  project's own row allows, and the row is recorded as out of reach.
+  diode until the ramp clamp conducts, to 0.43 V at tt, 0.48 V at ss_cold and 0.37 V at
+  ff_hot (ramp bench, extracted layout, the clamp's run of section 4). This is above the
+  +0.2 V that the project's own row allows, and the row is recorded as out of reach.
 - CLK must keep running while VOUT is in use, because a stopped pump lets the load discharge
   the wells in about 20 us. READY reports the sequence, not the level of VOUT.
 

@@ -146,9 +146,9 @@ no-load, load and tt start-up figures unchanged in schematic runs. Four times it
 only 40 mV at ss_cold. Attempts 1 and 2 each put up to 3.96 V across a MIM capacitor.
 
 None of the three reaches +0.2 V, and the analysis in the design review shows that no kit
-device can with the deep n-well on VDD. The third design is not in this release, because it
-adds a device to a drawn block and has not been through a review of the change or a redraw
-of the hold p-well. The landed wv_bulk stays, with its ramp peak of up to 0.872 V.
+device can with the deep n-well on VDD. The third design was held back at first, because it
+adds a device to a drawn block and needs a redraw of the hold p-well. Section 15 records its
+redraw and adoption.
 
 10 Drawing the core
 -------------------
@@ -164,7 +164,7 @@ left open on the far side of a device was under the met1 minimum area and is pad
 
 The extraction carries the p-well to deep n-well junction only as Magic's linear capacitance
 (about 0.12 fF/um2, 0.60 pF on VNEG), with no leakage or bias dependence. The top level
-therefore keeps diode estimates of the drawn wells (4,736 um2 at VNEG, 74 um2 at VOUT), which
+therefore keeps diode estimates of the drawn wells (4,736 um2 at VNEG, 551 um2 at VOUT), which
 counts about 0.6 pF on VNEG twice, small against the 300 pF output capacitor. Wire resistance
 is not extracted, so CFM and VNEG leave at the bottom edge beside S3 and S4 on 3 um metal.
 
@@ -229,3 +229,79 @@ phase A at 1 MHz, model bench of the CI run at commit 6a3e343, extracted core), 
 at 4 MHz.
 The model's clock sweep holds the dead time and the switch resistances at their values from
 the bench clock, which the datasheet states.
+
+15 Ramp clamp in the drawn core
+-------------------------------
+
+The third ramp design of section 9 is now part of wv_bulk. Its nfet_01v8_lvt MOS diode
+(W = 400 um in 40 fingers, L = 0.35 um) runs from VOUT to GND with gate, source and body on
+VOUT, and is drawn beside the hold device in the hold device's p-well. That p-well grew from
+74 to 551 um2 (perimeter 35 to 100 um), measured on the GDS as its deep n-well less the
+n-well ring, and the top level's junction estimate of it follows. The core grew from 188 by
+250 um to 188 by 257 um (48,426 um2). `signoff run signoff/wv_core.toml` passed DRC, LVS and
+the planted layout fault with the clamp drawn, and gave dead times of 26.2, 39.7 and 20.2 ns
+at tt, ss_cold and ff_hot (25.6 ns at worst over the 10 mismatch samples).
+
+The ramp bench was run once a corner on the extracted core (`signoff sim
+signoff/wilvane.toml ramp`). The table below compares its peaks with the landed core of
+the CI run at commit 6a3e343.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without clamp (V)
+     - With clamp (V)
+   * - tt
+     - 0.737
+     - 0.427
+   * - ss_cold
+     - 0.843
+     - 0.479
+   * - ff_hot
+     - 0.606
+     - 0.367
+
+The extracted figures match the schematic ones of section 9 within 1 mV. The no-load and
+load benches were run on the same netlist (`signoff sim signoff/wilvane.toml`), and the
+table below compares them with the CI run. The clamp's leakage does not show in these rows.
+The ramp row keeps its out-of-reach records and stays open with the new figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - CI run
+     - With clamp
+   * - no-load ratio
+     - ff_hot
+     - 0.9870
+     - 0.9869
+   * - no-load ratio
+     - ss_cold
+     - 0.9858
+     - 0.9858
+   * - no-load ratio
+     - tt
+     - 0.9871
+     - 0.9871
+   * - no-load supply current (uA)
+     - tt
+     - 13.56
+     - 13.57
+   * - output at 40 uA and 1.62 V (V)
+     - tt
+     - -1.3921
+     - -1.3921
+   * - ripple at 40 uA (mV)
+     - tt
+     - 56.04
+     - 56.00
+   * - efficiency at 40 uA (%)
+     - tt
+     - 65.95
+     - 65.93
+
+The no-load supply current at ff_hot was 17.6 uA with the clamp. The CI run takes that row
+at tt alone.

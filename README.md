@@ -55,7 +55,7 @@ labels these rows "on the schematic". Source "extracted core" below means exactl
 | flow_hold_slack      | >= 0 ns            | 0.147 ns     | fast            | routed block      | flow      | met          |
 | efficiency_stretch   | >= 60 % (tt)       | 65.9 %       | tt              | extracted core    | load      | met          |
 | ripple_stretch       | <= 80 mV           | 60.4 mV      | ff_hot          | extracted core    | load      | met          |
-| ramp_vmax (own)      | <= 0.2 V           | 0.843 V      | ss_cold         | extracted core    | ramp      | out of reach |
+| ramp_vmax (own)      | <= 0.2 V           | 0.479 V      | ss_cold         | extracted core    | ramp      | out of reach |
 | vneg_step_flips (own)| 0                  | 0            | every corner    | schematic leaves  | vneg_step | met          |
 | cfm_drop goals (own) | <= 0.4 V           | 0.117 V      | ff_hot          | extracted core    | startup   | met          |
 | vneg_slew goal (own) | <= 1 V/us          | 0.33 V/us    | ss_cold         | extracted core    | startup   | met          |
@@ -64,20 +64,25 @@ labels these rows "on the schematic". Source "extracted core" below means exactl
 
 The four planted faults (two in circuits, one in the layout and one in the sequencer) were
 each caught in the same run. The drawn core passes Magic's full rules and the kit's KLayout
-deck with no error and matches its schematic in LVS (wv_core, 188 by 250 um, 47,053 um2).
+deck with no error and matches its schematic in LVS. With the ramp clamp drawn it is 188 by
+257 um (48,426 um2), and `signoff run signoff/wv_core.toml` passed again with the same
+dead-time figures within 0.4 ns.
 
 The supply-ramp row is the project's own. With RST_N low and VDD ramped from 0 V in 10 us,
 the well diode carries VOUT up with the supply before any device of the IP conducts. Three
 recorded attempts in wv_bulk (doc/ramp_attempts/, schematic) brought the peak down to 0.478 V
 at ss_cold at best, and no kit device can hold it at +0.2 V with the deep n-well on VDD
 without breaking the no-load rows (doc/design_review.rst, R8). The row carries these records
-as out of reach and stays in signoff/pending. The best attempt is not in this release,
-because it adds a device to the drawn wv_bulk and waits for its review and redraw.
+as out of reach and stays in signoff/pending. The third attempt, a low-threshold MOS diode
+from VOUT to GND in the hold device's p-well, is part of wv_bulk and drawn in the core. Its
+figure in the table comes from `signoff sim signoff/wilvane.toml ramp` at each corner on the
+extracted layout (0.427 V at tt, 0.479 V at ss_cold and 0.367 V at ff_hot), not from the CI
+run above.
 
 Conditions of use:
 
-- RST_N must be low while VDD ramps, and VOUT then rises to as much as +0.84 V (ss_cold,
-  10 us ramp, extracted core) before the hold device conducts.
+- RST_N must be low while VDD ramps, and VOUT then peaks at up to +0.48 V (ss_cold, 10 us
+  ramp, extracted layout, the ramp run named above).
 - The clock must keep running while VOUT is in use.
 
 The corner crossings (`make crossings`) and a 30-sample mismatch run of the load bench
@@ -105,16 +110,16 @@ netlists in netlist/. wv_core (netlist/wv_core.spice) holds wv_pump, wv_drvp, wv
 wv_bulk and is drawn in Magic Tcl by layout/wv_core.tcl from the kit's device generators,
 with the VNEG p-well and the hold device's VOUT p-well each in a deep n-well ringed on VDD.
 
-| Block     | Contents                                                                                                                |
-|-----------|-------------------------------------------------------------------------------------------------------------------------|
-| wv_pump   | S1 pfet_01v8 VDD-CFP, S2 nfet_01v8 CFP-GND, S3 and S4 nfet_g5v0d10v5 CFM-GND and CFM-VNEG in the p-well at VNEG         |
-| wv_drvp   | clock gate, cross-coupled non-overlap pair, delayed turn-on of S1 and S2, tapered buffers                               |
-| wv_ls     | cross-coupled shifter from 0..VDD to VNEG..VDD, no static current                                                       |
-| wv_drvn   | break-before-make between G3 and G4, thick-oxide buffers                                                                |
-| wv_bulk   | hold VOUT-GND (body on VOUT), weak switch with 12 kohm res_high_po, strong switch with its gate raised through 1.5 Mohm |
-| wv_cfly   | 111 cap_mim_m3_1 units of 30 x 30 um, bottom plate on CFP with its estimate                                             |
-| wv_cout   | 167 cap_mim_m3_1 units of 30 x 30 um, bottom plate on GND                                                               |
-| wv_seq    | rtl/wv_seq.sv, synthesised by Yosys to 34 sky130_fd_sc_hd cells                                                         |
+| Block     | Contents                                                                                                                                                           |
+|-----------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| wv_pump   | S1 pfet_01v8 VDD-CFP, S2 nfet_01v8 CFP-GND, S3 and S4 nfet_g5v0d10v5 CFM-GND and CFM-VNEG in the p-well at VNEG                                                    |
+| wv_drvp   | clock gate, cross-coupled non-overlap pair, delayed turn-on of S1 and S2, tapered buffers                                                                          |
+| wv_ls     | cross-coupled shifter from 0..VDD to VNEG..VDD, no static current                                                                                                  |
+| wv_drvn   | break-before-make between G3 and G4, thick-oxide buffers                                                                                                           |
+| wv_bulk   | hold VOUT-GND (body on VOUT), weak switch with 12 kohm res_high_po, strong switch with its gate raised through 1.5 Mohm, ramp clamp (nfet_01v8_lvt diode VOUT-GND) |
+| wv_cfly   | 111 cap_mim_m3_1 units of 30 x 30 um, bottom plate on CFP with its estimate                                                                                        |
+| wv_cout   | 167 cap_mim_m3_1 units of 30 x 30 um, bottom plate on GND                                                                                                          |
+| wv_seq    | rtl/wv_seq.sv, synthesised by Yosys to 34 sky130_fd_sc_hd cells                                                                                                    |
 
 The sequencer steps RESET, CHARGE (hold on, 16 cycles), GAP (1 cycle), WEAK (32 cycles) and
 RUN (weak and strong on, READY high). Every flip-flop resets asynchronously from RST_N, HOLD
