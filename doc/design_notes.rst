@@ -292,8 +292,8 @@ The ramp row keeps its out-of-reach records and stays open with the new figure.
      - 13.57
    * - output at 40 uA and 1.62 V (V)
      - tt
-     - -1.3921
-     - -1.3921
+     - -1.392
+     - -1.392
    * - ripple at 40 uA (mV)
      - tt
      - 56.04
