@@ -4,7 +4,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES     := wv_pump wv_drvp wv_ls wv_drvn wv_bulk wv_cfly wv_cout
+LEAVES     := wv_pump wv_drvp wv_ls wv_drvn wv_bulk wv_cfly wv_cout wv_det
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 SEQ        := build/seq/wv_seq.spice build/seq/wv_seq_run.ic
 MODELS     := build/models/wv_pw2dn.spice
