@@ -92,13 +92,13 @@ reset
 tran 5n 80u 0 50n
 
 meas tran cross1 when v(vout)=$threshold_fall fall=1 from=20u
-meas tran edge1  when v(det)=$det_half fall=1 from=20u
 meas tran cross2 when v(vout)=$threshold_rise rise=1 from=50u
-meas tran edge2  when v(det)=$det_half rise=1 from=50u
 meas tran cross3 when v(vout)=$threshold_fall fall=1 from=60u
-meas tran edge3  when v(det)=$det_half fall=1 from=60u
 meas tran cross4 when v(vout)=$threshold_rise rise=1 from=70u
-meas tran edge4  when v(det)=$det_half rise=1 from=70u
+meas tran edge1  when v(det)=$det_half fall=1 from=$&cross1
+meas tran edge2  when v(det)=$det_half rise=1 from=$&cross2
+meas tran edge3  when v(det)=$det_half fall=1 from=$&cross3
+meas tran edge4  when v(det)=$det_half rise=1 from=$&cross4
 
 let step_fall_us = (edge1 - cross1) * 1e6
 let step_rise_us = (edge2 - cross2) * 1e6

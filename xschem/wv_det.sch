@@ -129,7 +129,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 20 0 0 {name=Rtail L=21500 model=res_
 C {lab_pin.sym} 1200 -10 0 0 {name=l_Rtail_p lab=VDD}
 C {lab_pin.sym} 1200 50 0 0 {name=l_Rtail_m lab=tail}
 C {lab_pin.sym} 1180 20 0 0 {name=l_Rtail_b lab=GND}
-T {L=21500: 40 nA at tt, 27 nA at ss_cold and 60 nA at ff_hot} 1240 10 0 0 0.2 0.2 {}
+T {L=21500: tail of 50 nA at tt, 30 nA at ss_cold and 72 nA at ff_hot} 1240 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=Mref L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
