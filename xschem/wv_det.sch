@@ -229,7 +229,7 @@ C {lab_pin.sym} 2380 20 0 0 {name=l_Mpo_g lab=mirror}
 C {lab_pin.sym} 2420 20 0 1 {name=l_Mpo_b lab=VDD}
 C {lab_pin.sym} 2420 50 0 1 {name=l_Mpo_s lab=compare}
 T {buffers} 2800 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 20 0 0 {name=Mp1 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2900 20 0 0 {name=Mp1 L=0.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -238,8 +238,8 @@ C {lab_pin.sym} 2920 -10 0 1 {name=l_Mp1_d lab=VDD}
 C {lab_pin.sym} 2880 20 0 0 {name=l_Mp1_g lab=compare}
 C {lab_pin.sym} 2920 20 0 1 {name=l_Mp1_b lab=VDD}
 C {lab_pin.sym} 2920 50 0 1 {name=l_Mp1_s lab=det_b}
-T {L=0.5: low leakage at ff_hot} 2860 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=Mn1 L=0.5 W=0.42 nf=1 mult=1
+T {L=0.25: a light load on compare, leaking under 1 nA at ff_hot} 2860 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=Mn1 L=0.25 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
