@@ -44,6 +44,10 @@ xwdet  det    det_d  0       wv_wire r=20 c=20f
 * D pin of sky130_fd_sc_hd__dfrtn_1, 1.97 fF in the tt Liberty
 cflop  det_d  0      2f
 
+* Gear integration. The trapezoidal rule rings on the fast inverter
+* edges of this slow run, and the ringing reads as chatter on DET.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vdd) v(vout) v(det) i(vsup) i(vmeas)

@@ -267,14 +267,3 @@ C {lab_pin.sym} 3220 170 0 1 {name=l_Mn2_d lab=DET}
 C {lab_pin.sym} 3180 200 0 0 {name=l_Mn2_g lab=det_b}
 C {lab_pin.sym} 3220 200 0 1 {name=l_Mn2_b lab=GND}
 C {lab_pin.sym} 3220 230 0 1 {name=l_Mn2_s lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 420 0 0 {name=Mkick L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 390 0 1 {name=l_Mkick_d lab=DET}
-C {lab_pin.sym} 2880 420 0 0 {name=l_Mkick_g lab=compare}
-C {lab_pin.sym} 2920 420 0 1 {name=l_Mkick_b lab=GND}
-C {lab_pin.sym} 2920 450 0 1 {name=l_Mkick_s lab=DET}
-T {Gate capacitance from DET back onto compare, which cancels the Miller kick of Mp1 and Mn1.
-Without it the first inverter relaxes around its threshold on a slow ramp and DET chatters.} 2860 470 0 0 0.2 0.2 {}
