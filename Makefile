@@ -14,7 +14,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all netlist seq models layout picture crossings mismatch sim logic flow curves datasheet test clean
+.PHONY: all netlist seq models layout picture crossings mismatch burst-noload sim logic flow curves datasheet test clean
 
 all: netlist seq models layout
 
@@ -68,6 +68,10 @@ mismatch: all
 	signoff sim benches/mismatch.toml load -j 2 --out build/mismatch; \
 	  status=$$?; python3 scripts/mismatch_table.py build/mismatch || status=1; exit $$status
 
+# burst bench at no load, one period a corner, outside CI
+burst-noload: all
+	signoff sim signoff/wilvane.toml burst --at iload=0 --at tmax=2000u -j 3 --out build/burst_noload
+
 # sequencer bench and reset test in Icarus
 logic: seq
 	scripts/logic_bench.sh
@@ -76,12 +80,14 @@ logic: seq
 flow:
 	flow/wv_seq.sh
 
-# model curves and start-up plot, from the last `make test`
+# model curves, start-up and burst plots, from the last `make test`
 curves:
 	python3 -m model.curves --runs build/signoff/wilvane/spec/model \
 	  --values build/signoff/wilvane/spec/values.csv --out doc
 	python3 scripts/startup_plot.py --build build/signoff/wilvane/spec/startup \
 	  --out doc/startup.png --run "$(RUN)"
+	python3 scripts/burst_plot.py --wave build/signoff/wilvane/spec/burst/tt/burst_wave.txt \
+	  --out doc/burst.png --title "One burst period at 2 uA, tt, extracted core $(RUN)"
 
 # datasheet plots and results table, from the last `make test` (RUN names it)
 datasheet: curves

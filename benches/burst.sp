@@ -73,6 +73,15 @@ set wr_vecnames
 wrdata burst_wave.txt v(vout) v(xdut.det) v(xdut.pump_en)
 
 if t_start2 >= tlimit
+  * what the output did instead, over the last 10 us
+  let t_tail = tmax_s - 10u
+  meas tran vend avg v(vout) from=$&t_tail to=$&tmax_s
+  meas tran vend_hi max v(vout) from=$&t_tail to=$&tmax_s
+  meas tran vend_lo min v(vout) from=$&t_tail to=$&tmax_s
+  let end_ratio = -vend / vddv
+  let end_ripple_mv = (vend_hi - vend_lo) * 1000
+  echo "end_ratio = $&end_ratio"
+  echo "end_ripple_mv = $&end_ripple_mv"
   echo "error: no second burst start within the transient"
 else
   if t_park <= t_start1

@@ -305,3 +305,45 @@ The ramp row keeps its out-of-reach records and stays open with the new figure.
 
 The no-load supply current at ff_hot was 17.6 uA with the clamp. The CI run takes that row
 at tt alone.
+
+16 Layout script exit status
+----------------------------
+
+Magic 8.3 run with -dnull goes on to read stdin after a Tcl error in its script and then
+exits with status 0, so a layout that stopped half drawn passed the build. The Makefile had
+searched the log for error lines instead. The script now sources its own body under catch
+and ends Magic with status 1 on any error, and a net left without a spine raises an error
+that names it. `make layout` relies on that status alone. Scratch copies without the
+weak_mid or HOLD spine, and one with a misspelt command, each stopped the build with no GDS.
+
+17 Flip-flop storage nodes for the initial conditions
+-----------------------------------------------------
+
+The steady-state initial conditions set every storage node of the sequencer's kit
+flip-flops. A table of node names for each flip-flop family does not hold, because the kit's
+names differ between drive strengths (dfxtp_1 against dfxtp_4, and dfstp_1, _2 and _4).
+scripts/seq_run_ic.py therefore works the nodes out from each cell's own SPICE netlist and
+stops with an error that names any cell it cannot resolve. With the planted synchronous
+reset the state bits map to dfxtp_1, which the first script refused, so that fault now
+builds with `make seq` like the product.
+
+With pump_en registered on the falling edge the logic bench samples an eighth of a period
+after that edge instead of at the middle of the period. The counted phase lengths are
+unchanged.
+
+18 Level detector
+-----------------
+
+DET chattered at the thresholds of the detector bench's slow sweep at some corners and
+mismatch samples, with plus and minus swings of decaying amplitude. This was trapezoidal
+ringing in the integration, not the circuit, and `.option method=gear` in the bench removed
+it. A coupling device added against the first inverter's Miller kick was then found to be
+unnecessary and was removed.
+
+The first comparator took 1.1 to 1.5 us at tt, and one whose hysteresis came from
+cross-coupled loads was slower still. Small output-mirror and first-inverter devices (PMOS
+mirror W = 0.5 um, L = 1 um, inverter L = 0.25 um) and a tail of about 50 nA brought the
+worst delay to 0.64 us at tt and 0.82 us at ss_cold (detector bench, schematic). The spread
+of the thresholds comes mostly from the small NMOS loads and the output mirrors, so a 4 times
+larger input pair made the first stage slower and did little for it. An L = 0.15 um output
+inverter leaked 107 nA at ff_hot, so the buffers use L of 0.25 to 0.5 um.

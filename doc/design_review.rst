@@ -193,3 +193,145 @@ from its runs and from reading the gate netlist.
      - No fix. The overlap joins VNEG to ground through about 1.1 kohm for nanoseconds, under
        1 pC against about 400 pC on the output capacitor.
      - none, since the RTL bench cannot show gate delays
+
+4 Review of Burst Mode
+----------------------
+
+Burst mode was drafted after the specification had been built and signed off in continuous
+mode, and its plan was reviewed by hand against the kit's numbers before any design work.
+The four findings and their fixes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - major
+     - A 29 Mohm divider of res_high_po carries about 3.7 pF to its body, so the tap lags
+       VOUT by about 13 us, and the ripple in bursts at 10 uA reaches 200 to 280 mV.
+     - wv_det compensates its divider with cap_mim_m3_1 from VDD to the tap (11 units of
+       30 by 30 um) and from the tap to VOUT (12 units), in the inverse ratio of the
+       resistors with their body capacitance counted.
+     - det bench, det.delay_us at every corner (40 mV/us ramp and 30 mV step), and the
+       planted fault det_compensation_swapped, caught by det_delay_us
+   * - B2
+     - major
+     - Near the boundary load at ff_hot the parked output rises at 39 mV/us, and two
+       synchroniser flops on DET with the comparator's delay give 150 to 220 mV of ripple.
+     - DET is sampled once by the falling-edge pump_en flip-flop, whose output drives only
+       the clock gate. BURST keeps its two-flop synchroniser.
+     - logic bench (pump_en follows DET at the next falling edge); burst bench at 15, 20
+       and 25 uA at ss_cold, tt and ff_hot, rows burst_ripple_*
+   * - B3
+     - major
+     - At no load one burst period lasts 0.5 ms or more, and three periods would cost about
+       35 minutes of CPU a corner.
+     - The burst bench covers one period, from a start at the upper threshold to the second
+       burst start. One no-load period cost 1366 s of CPU at tt, above the 12 minutes
+       allowed, so the no-load run is `make burst-noload` and CI runs the bench at 2 uA.
+     - burst bench's cpu_s; CI wall and CPU time in the README
+   * - B4
+     - minor
+     - The plan's budgets were low for the divider, the clocked flip-flops and the totals.
+     - Budgets rewritten. The divider is 32 Mohm, 131 nA at ff_hot.
+     - det bench, det.idd_na at every corner; `make burst-noload` (supply and parked
+       current, charge per burst)
+
+5 Review of the Burst-Mode Build
+--------------------------------
+
+Before the pins changed, the build of burst mode (the BURST pin, wv_det, the sequencer's
+falling-edge pump_en, the ramp clamp and the planned benches) was read against the
+specification and the plan by a reviewer with no part in it. The findings that held are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - C1
+     - major
+     - With uic the detector's tap starts at 0 V and its error decays over about 320 us,
+       so in a deck with BURST high the detector trips where the deck started.
+     - The load deck and the burst bench start the tap on its divider line.
+     - burst_load_vout_1v62 (the pump runs on every clock) and the burst bench
+   * - C2
+     - major
+     - The load deck's drift test never settles in bursts, and its two-period ripple
+       window is shorter than a burst period.
+     - The ripple rows in bursts use the burst bench over a whole period. The load deck
+       takes BURST high only at 40 uA, where the pump runs on every clock, and its load
+       stays a literal that the model reads.
+     - burst_ripple_* rows; model bench
+   * - C3
+     - major
+     - The boundary load follows the stop threshold, about 20.3 uA at tt and 24 uA at
+       ff_hot by hand from the continuous figures, so a fixed load per corner may lie at or
+       above it, where no burst ends.
+     - The loads of the plan are kept. A load at or above its corner's boundary is printed
+       as a miss with the output that the bench reached instead.
+     - burst_ripple_* rows, with signoff/pending
+   * - C4
+     - major
+     - A comparator's own hysteresis at tens of nA scales with temperature, not with VDD,
+       and cannot stay within 0.01 to 0.015 VDD at every corner.
+     - The hysteresis is a resistor ratio. Two g5v0d10v5 switches give the comparator the
+       tap while DET is high and a point 88 um lower on the divider while it is low.
+     - det bench, det.hysteresis_mv (0.0120 to 0.0126 VDD at the three corners)
+   * - C5
+     - major
+     - The ramp clamp's thin oxide sees the magnitude of VOUT. By charge conservation a
+       fast fall of VDD from 1.98 to 1.62 V takes VOUT from -1.95 to about -2.15 V until
+       the pump recovers, a parked output in burst mode stays there for milliseconds, and
+       VDD falling to 0 V with RST_N high takes VOUT to about -3 V.
+     - The clamp is kept, since it holds the supply ramp near 0.45 V. The datasheet's
+       conditions of use ask for RST_N low before VDD falls and bound the fall of VDD
+       while RST_N is high.
+     - none; hand calculation, no supply-step bench
+   * - C6
+     - major
+     - A resistor tail spreads the comparator current about 3 to 1 over the corners, so
+       the detector may exceed 250 nA at ff_hot or be slow at ss_cold.
+     - Tail of about 50 nA at tt. Comparator 46, 75 and 111 nA at ss_cold, tt and ff_hot.
+     - det bench, det.idd_na (242 nA at ff_hot) and det.delay_us (0.82 us at ss_cold)
+   * - C7
+     - minor
+     - A 29 Mohm divider draws 150 nA at ff_hot, exactly its budget.
+     - Divider of 32 Mohm, 131 nA at ff_hot.
+     - det bench, det.divider_na at every corner
+   * - C8
+     - minor
+     - The burst bench took its extremes from the first burst start, which carries the
+       start's own settling, and ended before the peak after the second start.
+     - The extremes run from 1 us before the first burst ends to 1 us after the second
+       start.
+     - burst bench
+   * - C9
+     - minor
+     - The thresholds come from a 1 mV/us sweep, so the comparator's delay can bias each
+       threshold by a few mV of VOUT.
+     - No change. The hysteresis is set by the divider, and the sweep's bias was not
+       measured apart from it.
+     - det bench at 1 mV/us
+   * - C10
+     - minor
+     - A step of VDD reaches the tap about 9 % short, since the tap's capacitance to GND
+       cannot be balanced for both inputs, and shifts the threshold for about 300 us.
+     - No change. The datasheet gives the thresholds for a steady supply.
+     - none
+   * - C11
+     - minor
+     - pump_en changes after the falling clock edge while the clock gate's CLK input is
+       still near 0.4 VDD, a path that no timing run covers.
+     - No change at the benches' 2 ns edges. The datasheet states the clock's edges.
+     - burst bench and load deck at 2 ns edges
