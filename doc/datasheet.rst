@@ -11,8 +11,30 @@ capacitor is charged to VDD in one phase and turned over onto a 300 pF output ca
 other, both cap_mim_m3_1 arrays on chip. The pump's own rail VNEG reaches the wells (VOUT)
 through a bulk switch that holds them at ground while the pump charges, then joins them through
 a weak path of 10 to 20 kohm and later through a strong switch whose gate rises slowly. A
-sequencer of 34 sky130_fd_sc_hd cells times these stages from the pump clock and reports READY
-once the strong switch is on.
+sequencer of 42 sky130_fd_sc_hd cells times these stages from the pump clock and reports READY
+once the strong switch is on. With BURST high, a level detector (wv_det) lets the sequencer
+stop the pump in RUN while VOUT is deeper than -0.93 VDD, so that at light load the pump runs
+in short bursts (section 7).
+
+The blocks and their signals are shown below.
+
+::
+
+            +---------+  G1N, G2 (0..VDD)                 +---------+  CFP  +---------+
+    CLK -+->| wv_drvp |---------------------------------->|         |-------| wv_cfly |
+         |  |         |  PA, PB   +-------+   +---------+ | wv_pump |  CFM  | 200 pF  |
+         |  |         |---------->| wv_ls |-->| wv_drvn |>|         |-------|         |
+         |  +---------+           |  x2   |   +---------+ +---------+       +---------+
+         |       ^ PUMP_EN        +-------+   G3, G4          | VNEG      +---------+
+         |       |                            (VNEG..VDD)     +-----------| wv_cout |
+         |  +---------+                                       |           | 300 pF  |
+         +->|         |  HOLD, WEAK,  +-------+   +---------+ |           +---------+
+            | wv_seq  |-------------->| wv_ls |-->| wv_bulk |-+
+    RST_N ->|         |  STRONG       |  x3   |   |         |-----+-----> VOUT (wells)
+    BURST ->|         |--> READY      +-------+   +---------+     |
+            |         |      DET      +--------+                  |
+            |         |<--------------| wv_det |<-----------------+
+            +---------+   (0..VDD)    +--------+  divider VDD-VOUT
 
 The output is not regulated, so VOUT follows about -0.87 of VDD at 40 uA and about -0.99 of
 VDD with no load (extracted core, in the run of section 4). No figure is trimmed.
@@ -20,7 +42,7 @@ VDD with no load (extracted core, in the run of section 4). No figure is trimmed
 2 Pins
 ======
 
-The IP has one supply, one ground and four signal pins, listed in the table below.
+The IP has one supply, one ground and five signal pins, listed in the table below.
 
 =======  =========  ================  =========================================================
 Pin      Direction  Level             Function
@@ -29,6 +51,7 @@ VDD      supply     1.62 V to 1.98 V  supply, and the tie of every deep n-well
 GND      supply     0 V               ground and p-substrate
 CLK      input      0/VDD, 1 MHz      pump clock, free-running while VOUT is in use
 RST_N    input      0/VDD             low holds VOUT at GND and stops the pump, with no clock
+BURST    input      0/VDD             high lets the pump stop in RUN while VOUT is deep enough
 READY    output     0/VDD             high once the strong output switch has been turned on
 VOUT     output     about -1.3 V      the biased wells, 720 pF well diode and up to 40 uA
 =======  =========  ================  =========================================================

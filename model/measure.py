@@ -114,6 +114,15 @@ def column(table, name):
     return table[name]
 
 
+def read_waveform(path, names, points=100):
+    """Named columns of a wrdata table that holds a whole waveform."""
+    table = read_wrdata(path)
+    wave = {name: column(table, name) for name in names}
+    if len(wave[names[0]]) < points:
+        raise MeasureError(f"table {path} holds fewer than {points} points")
+    return wave
+
+
 #------------------------------------------------------------
 # signoff values
 #------------------------------------------------------------

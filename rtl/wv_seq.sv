@@ -36,26 +36,20 @@ module wv_seq (
     logic       count_enable;
     logic       count_done;
 
-    // Reset release synchroniser
-    // RST_N itself is the first stage's D input. While RST_N is low the stage
-    // is held in reset anyway, so no tie cell is needed.
+    // Reset release and BURST synchronisers
+    // RST_N itself is the release stage's D input. While RST_N is low the
+    // stage is held in reset anyway, so no tie cell is needed.
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)
+        if (!RST_N) begin
             release_sync <= 2'b00;
-        else
+            burst_sync   <= 2'b00;
+        end else begin
             release_sync <= {release_sync[0], RST_N};
+            burst_sync   <= {burst_sync[0], BURST};
+        end
     end
 
     assign released = release_sync[1];
-
-    // Burst mode synchroniser
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)
-            burst_sync <= 2'b00;
-        else
-            burst_sync <= {burst_sync[0], BURST};
-    end
-
     assign burst_on = burst_sync[1];
 
     // Cycle counter

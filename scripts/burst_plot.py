@@ -6,26 +6,15 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
+
+from model.measure import MeasureError, read_waveform  # noqa: E402
 
 COLUMNS = ["time", "v(vout)", "v(xdut.det)", "v(xdut.pump_en)"]
-
-
-def read_wave(path):
-    """Columns of an ngspice wrdata file written with one scale and vector names."""
-    if not path.is_file():
-        sys.exit(f"error: {path} is missing; run the burst bench first")
-    with open(path) as handle:
-        names = handle.readline().split()
-    if names != COLUMNS:
-        sys.exit(f"error: {path} has columns {names}, not {COLUMNS}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 100:
-        sys.exit(f"error: {path} holds no usable waveform")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
 def main():
@@ -35,7 +24,10 @@ def main():
     parser.add_argument("--title", required=True, help="conditions and the run")
     args = parser.parse_args()
 
-    wave = read_wave(Path(args.wave))
+    try:
+        wave = read_waveform(Path(args.wave), COLUMNS)
+    except MeasureError as error:
+        sys.exit(f"error: {error}; run the burst bench first")
     time_us = wave["time"] * 1e6
     fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True,
                              gridspec_kw={"height_ratios": [3, 1]})

@@ -19,6 +19,8 @@ SOURCES = {
     "load":      "extracted core",
     "startup":   "extracted core",
     "ramp":      "extracted core",
+    "burst":     "extracted core",
+    "det":       "detector schematic",
     "vneg_step": "schematic leaves",
     "deadtime":  "extracted core",
     "model":     "model against extracted core",
@@ -80,7 +82,9 @@ def table(config, values_csv):
                 only = next(iter(per_corner.values()))
             shown = [cell(only), "", ""]
         else:
-            shown = [cell(per_corner.get(corner)) for corner in CORNERS]
+            named = row.get("corners", CORNERS)
+            shown = [cell(per_corner.get(corner)) if corner in named else ""
+                     for corner in CORNERS]
         if not row["locked"]:
             kind = "own"
         elif row.get("stretch"):

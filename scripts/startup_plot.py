@@ -6,26 +6,15 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
+
+from model.measure import MeasureError, read_waveform  # noqa: E402
 
 COLUMNS = ["time", "v(vout)", "v(xdut.vneg)", "v(ready)", "v(rst_n)"]
-
-
-def read_wave(path):
-    """Columns of an ngspice wrdata file written with one scale and vector names."""
-    if not path.is_file():
-        sys.exit(f"error: {path} is missing; run `make test` first")
-    with open(path) as handle:
-        names = handle.readline().split()
-    if names != COLUMNS:
-        sys.exit(f"error: {path} has columns {names}, not {COLUMNS}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 100:
-        sys.exit(f"error: {path} holds no usable waveform")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
 def main():
@@ -38,7 +27,10 @@ def main():
     fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True,
                              gridspec_kw={"height_ratios": [3, 1]})
     for corner in ("tt", "ss_cold", "ff_hot"):
-        wave = read_wave(Path(args.build) / corner / "startup_wave.txt")
+        try:
+            wave = read_waveform(Path(args.build) / corner / "startup_wave.txt", COLUMNS)
+        except MeasureError as error:
+            sys.exit(f"error: {error}; run `make test` first")
         time_us = wave["time"] * 1e6
         axes[0].plot(time_us, wave["v(vout)"], lw=0.8, label=f"VOUT {corner}")
         if corner == "tt":

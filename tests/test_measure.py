@@ -7,7 +7,8 @@ import pytest
 
 from model.measure import (MeasureError, crossings, efficiency, first_crossing, integral,
                            log_failures, mean, on_time, parse_figures, peak_to_peak,
-                           read_values, read_wrdata, require, ripple, spice_number, worst)
+                           read_values, read_waveform, read_wrdata, require, ripple,
+                           spice_number, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -70,6 +71,16 @@ def test_table_columns(known):
 def test_a_bad_table_raises(name):
     with pytest.raises(MeasureError):
         read_wrdata(CASES / name)
+
+
+def test_a_waveform_of_three_points_raises():
+    with pytest.raises(MeasureError, match="fewer than 100 points"):
+        read_waveform(CASES / "wrdata_short_wave.txt", ["time", "v(vout)"])
+
+
+def test_a_waveform_without_its_column_raises():
+    with pytest.raises(MeasureError, match="no column v.xdut.vneg."):
+        read_waveform(CASES / "wrdata_short_wave.txt", ["time", "v(xdut.vneg)"], points=2)
 
 
 #------------------------------------------------------------

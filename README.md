@@ -19,9 +19,11 @@ CLK -+->| wv_drvp |---------------------------------->|         |-------| wv_cfl
      |  +---------+                                       |           | 300 pF  |
      +->|         |  HOLD, WEAK,  +-------+   +---------+ |           +---------+
         | wv_seq  |-------------->| wv_ls |-->| wv_bulk |-+
-RST_N ->|         |  STRONG       |  x3   |   |         |-----------> VOUT (wells)
-        |         |--> READY      +-------+   +---------+  hold to GND
-        +---------+
+RST_N ->|         |  STRONG       |  x3   |   |         |-----+-----> VOUT (wells)
+BURST ->|         |--> READY      +-------+   +---------+     |
+        |         |      DET      +--------+                  |
+        |         |<--------------| wv_det |<-----------------+
+        +---------+   (0..VDD)    +--------+  divider VDD-VOUT
 ```
 
 ## 1 Results
@@ -90,7 +92,7 @@ The corner crossings (`make crossings`) and a 30-sample mismatch run of the load
 
 ## 2 Pins
 
-The IP has one supply and four signal pins.
+The IP has one supply and five signal pins.
 
 | Pin     | Direction   | Level              | Function                                                 |
 |---------|-------------|--------------------|----------------------------------------------------------|
@@ -98,6 +100,7 @@ The IP has one supply and four signal pins.
 | GND     | supply      | 0 V                | ground and p-substrate                                   |
 | CLK     | input       | 0/VDD, 1 MHz       | pump clock                                               |
 | RST_N   | input       | 0/VDD              | low holds VOUT at GND and stops the pump, with no clock  |
+| BURST   | input       | 0/VDD              | high lets the pump stop in RUN while VOUT is deep enough |
 | READY   | output      | 0/VDD              | high once the strong switch has been turned on           |
 | VOUT    | output      | about -1.3 V       | the biased wells, 720 pF well diode and up to 40 uA      |
 
@@ -119,11 +122,16 @@ with the VNEG p-well and the hold device's VOUT p-well each in a deep n-well rin
 | wv_bulk   | hold VOUT-GND (body on VOUT), weak switch with 12 kohm res_high_po, strong switch with its gate raised through 1.5 Mohm, ramp clamp (nfet_01v8_lvt diode VOUT-GND) |
 | wv_cfly   | 111 cap_mim_m3_1 units of 30 x 30 um, bottom plate on CFP with its estimate                                                                                        |
 | wv_cout   | 167 cap_mim_m3_1 units of 30 x 30 um, bottom plate on GND                                                                                                          |
-| wv_seq    | rtl/wv_seq.sv, synthesised by Yosys to 34 sky130_fd_sc_hd cells                                                                                                    |
+| wv_det    | res_high_po divider VDD-VOUT of 32 Mohm compensated by cap_mim_m3_1, comparator of the tap against GND with switched-tap hysteresis, output DET                    |
+| wv_seq    | rtl/wv_seq.sv, synthesised by Yosys to 42 sky130_fd_sc_hd cells (12 dfrtp_1, 1 dfrtn_1)                                                                            |
 
 The sequencer steps RESET, CHARGE (hold on, 16 cycles), GAP (1 cycle), WEAK (32 cycles) and
 RUN (weak and strong on, READY high). Every flip-flop resets asynchronously from RST_N, HOLD
-is decoded from RST_N through gates, and the release passes two flip-flops on CLK.
+is decoded from RST_N through gates, and the release passes two flip-flops on CLK. pump_en
+comes from a flip-flop on the falling edge of CLK. It is set in CHARGE, GAP and WEAK, and in
+RUN while the synchronised BURST is low. With BURST high in RUN it samples DET directly, so
+the pump stops in phase A while VOUT is deeper than -0.93 VDD and restarts once VOUT has
+risen past about -0.918 VDD. BURST passes two flip-flops on CLK, reset to off.
 
 ## 4 Building and sign-off
 
