@@ -70,7 +70,7 @@ mismatch: all
 
 # burst bench at no load, one period a corner, outside CI
 burst-noload: all
-	signoff sim signoff/wilvane.toml burst --at iload=0 --at tmax=2000u -j 3 --out build/burst_noload
+	signoff sim signoff/wilvane.toml burst --at iload=0 --at tmax=3000u -j 3 --out build/burst_noload
 
 # sequencer bench and reset test in Icarus
 logic: seq

@@ -97,10 +97,10 @@ test run the RTL and the synthesised gate netlist in Icarus. The flow takes the 
 the kit's stock OpenROAD flow to a routed block and times it at the slow (ss, 1.60 V, -40 C and
 100 C) and fast (ff, 1.95 V, -40 C and 100 C) Liberty corners with a 5 % derate and CLK at
 250 ns. The ramp row is out of reach after three recorded attempts and stays on the list of
-open items (section 8). Its figures in the table come from the core before the ramp clamp of
-wv_bulk was drawn. With the clamp, the ramp bench on the extracted layout (`signoff sim
-signoff/wilvane.toml ramp`, one run a corner) gives 0.427 V at tt, 0.479 V at ss_cold and
-0.367 V at ff_hot. The dead-time rows belong to the drawn core's own configuration.
+open items (section 9), with the ramp clamp of wv_bulk drawn. The detector rows simulate
+wv_det alone from its schematic. The burst rows run the burst bench with BURST high, at 2 uA
+and at one load near each corner's boundary load (section 7), and the load deck with BURST
+high at 40 uA and 1.62 V. The dead-time rows belong to the drawn core's own configuration.
 
 The model bench printed the figures below in the same run, with the model's parameters from
 block simulations of the same netlists at each corner (at the corner's own VDD, 40 uA and
@@ -109,18 +109,18 @@ block simulations of the same netlists at each corner (at the corner's own VDD, 
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-VOUT, model (V)                   -1.5710   -1.3656   -1.7685
-VOUT, extracted core (V)          -1.5712   -1.3656   -1.7687
+VOUT, model (V)                   -1.5704   -1.3650   -1.7676
+VOUT, extracted core (V)          -1.5708   -1.3652   -1.7681
 Output resistance, model (kohm)   5.01      5.65      4.48
-Ripple, model (mV)                53.3      50.8      57.0
-Ripple, extracted core (mV)       56.0      53.0      60.4
-Efficiency, model (%)             66.0      65.9      63.0
-Efficiency, extracted core (%)    65.9      65.9      62.8
-Quiescent current, model (uA)     12.9      11.1      16.7
+Ripple, model (mV)                53.4      50.9      57.3
+Ripple, extracted core (mV)       55.3      52.4      59.4
+Efficiency, model (%)             65.6      65.6      62.6
+Efficiency, extracted core (%)    65.5      65.5      62.2
+Quiescent current, model (uA)     13.2      11.4      17.1
 Cfly from its netlist (pF)        201.8     178.5     226.4
 ================================  ========  ========  ========
 
-The model reads the ripple 2 to 3 mV low, because it takes the transfer in phase B as one
+The model reads the ripple about 2 mV low, because it takes the transfer in phase B as one
 exponential of the switches against Cfly and Ct.
 
 5 Typical curves
@@ -160,7 +160,115 @@ of WEAK, when READY rises.
 
 .. image:: startup.png
 
-7 Layout
+7 Burst mode
+============
+
+With BURST high, the pump stops in RUN while VOUT is deeper than a threshold that follows VDD
+and restarts once VOUT has risen past a second one, so that at light load it runs in short
+bursts. wv_det compares the tap of a compensated res_high_po divider from VDD to VOUT against
+GND, and its output DET is high while VOUT is above the stop threshold. The sequencer samples
+DET on each falling edge of CLK into pump_en, which gates the positive driver's clock, so a
+stopped pump rests in phase A with Cfly held at VDD and each burst starts with a whole phase B
+at the next rising edge. READY stays high. The detector runs whenever VDD is up, and BURST
+acts in the sequencer alone, so no analog node changes state at a mode change. With BURST low
+the pump runs on every clock, and every row of section 4 other than the burst rows is taken
+in that mode.
+
+The two modes are compared below at tt (burst bench and load deck in the run of section 4,
+no-load burst figure from `make burst-noload`, extracted core).
+
+==============================  ====================  ====================
+Figure                          BURST low             BURST high
+==============================  ====================  ====================
+Pump clocked                    every cycle           while DET is high
+Supply current, no load (uA)    13.87                 0.655
+Supply current, 2 uA (uA)       not run               5.95
+Supply current, 40 uA (uA)      51.70 at 1.62 V       51.70 at 1.62 V
+Output at 40 uA, 1.62 V (V)     -1.392                -1.392
+Output ripple (mV)              55.3 at 40 uA         88.7 at 2 uA
+==============================  ====================  ====================
+
+7.1 Thresholds
+--------------
+
+The detector bench drives VOUT slowly across both thresholds and back, then ramps it at
+40 mV/us and steps it by 30 mV in 50 ns across each threshold. The table below gives its
+figures in the run of section 4 (detector schematic). The delay is the worse of the two
+edges, from the crossing of the threshold found in the slow sweep to DET at VDD/2.
+
+================================  ========  ========  ========
+Figure                            tt        ss_cold   ff_hot
+================================  ========  ========  ========
+Stop threshold, -VOUT/VDD         0.9301    0.9293    0.9305
+Restart threshold, -VOUT/VDD      0.9181    0.9167    0.9190
+Hysteresis (mV)                   21.5      20.5      22.7
+Delay, 30 mV step (us)            0.454     0.577     0.376
+Delay, 40 mV/us ramp (us)         0.641     0.824     0.544
+Divider current (nA)              110       93        131
+Comparator current (nA)           75        46        111
+Detector supply current (nA)      185       138       242
+================================  ========  ========  ========
+
+Over 10 mismatch samples at tt the stop threshold lies between 0.9227 and 0.9369 of VDD. The
+hysteresis is a resistor ratio, since two switches give the comparator the tap while DET is
+high and a point 88 um lower on the divider while it is low, so it stays between 0.0115 and
+0.0126 VDD at the three corners, within the plan's 0.01 to 0.015 VDD.
+
+7.2 Supply current against load
+-------------------------------
+
+The burst bench starts parked just above the restart threshold, runs from the first burst
+start to the second, and prints the supply current over that period, the output's extremes
+from the end of the first burst to the peak after the second start, the parked current and the
+charge drawn in the first burst. CI runs it at 2 uA. One no-load period cost 1760 s of CPU
+at tt, above the 12 minutes that a CI bench may take, so the no-load run is `make
+burst-noload`. Its figures below come from that command's runs, one a corner on the netlists
+and bench of commit 441f860 (`signoff sim signoff/wilvane.toml burst --at iload=0`, extracted
+core), and the figures at 2 uA from the run of section 4.
+
+=================================  ========  ========  ========
+Figure                             tt        ss_cold   ff_hot
+=================================  ========  ========  ========
+No load, burst period (us)         481       668       131
+No load, supply current (uA)       0.655     0.496     2.20
+No load, parked current (uA)       0.323     0.190     1.05
+No load, charge a burst (pC)       161       206       155
+No load, shallowest -VOUT/VDD      0.9148    0.9135    0.9153
+No load, ripple (mV)               92.3      96.3      96.7
+No load, CPU of the run (s)        1760      1959      560
+2 uA, burst period (us)            28   35   24
+2 uA, supply less load (uA)        3.95   3.63   5.72
+2 uA, shallowest -VOUT/VDD         0.9127   0.9103   0.9119
+2 uA, ripple (mV)                  88.7   92.3   96.8
+2 uA, CPU of the run (s)           185   250   169
+=================================  ========  ========  ========
+
+At no load the bursts replace only the divider current and the leakage into VOUT, so the
+supply current is that of the detector, the clocked flip-flops and about 160 pC a burst at tt.
+At 2 uA the pump delivers about as much charge a cycle as each cycle costs near the stop
+threshold, so the supply current less the load is about twice the load. burst_idd and
+burst_idd_tt are therefore on the list of open items in CI, while the no-load run meets them.
+
+Near each corner's boundary load the parked output rises fastest and the ripple is largest.
+At 15 uA and ss_cold one period lasts 20 us with 67.1 mV of ripple. At 20 uA
+and tt, and at 25 uA and ff_hot, the continuous output stays above the stop threshold
+(-0.9298 and -0.928 VDD), so the pump runs on every clock and no burst period forms.
+
+.. image:: burst.png
+
+7.3 Conditions of use in burst mode
+-----------------------------------
+
+- BURST may change at any time. It passes two flip-flops on CLK and takes effect in RUN only.
+- The thresholds follow VDD for a steady supply. A step of VDD reaches the tap about 9 % short
+  and shifts the thresholds for about 300 us.
+- Loads above each corner's boundary load (about 15.6 uA at ss_cold, 20 uA at tt and 24 uA at
+  ff_hot) keep the pump running on every clock, as with BURST low.
+- While the pump is parked, VDD must not fall by more than 0.2 V, because the well diode
+  carries VOUT down with it and the ramp clamp's thin oxide must not see more than 1.98 V
+  (hand calculation from the well and output capacitances, not simulated).
+
+8 Layout
 ========
 
 The drawn core is 188 by 257 um (48,426 um2) with the ramp clamp. The VNEG p-well and the
@@ -172,30 +280,36 @@ not drawn.
 
 .. image:: wv_core_layout.png
 
-8 Conditions of use
+9 Conditions of use
 ===================
 
 - RST_N must be low while VDD ramps, because the sequencer has no power-on reset of its own.
 - During a supply ramp from 0 V in 10 us with RST_N low, VOUT rises with VDD through the well
   diode until the ramp clamp conducts, to 0.43 V at tt, 0.48 V at ss_cold and 0.37 V at
-  ff_hot (ramp bench, extracted layout, the clamp's run of section 4). This is above the
-  +0.2 V that the project's own row allows, and the row is recorded as out of reach.
+  ff_hot (ramp bench, extracted layout, the run of section 4). This is above the +0.2 V that
+  the project's own row allows, and the row is recorded as out of reach.
+- RST_N must be low before VDD falls. With RST_N high the well diode carries VOUT down with
+  a falling supply to about -3 V (hand calculation), beyond what the ramp clamp's thin oxide
+  may see.
 - CLK must keep running while VOUT is in use, because a stopped pump lets the load discharge
   the wells in about 20 us. READY reports the sequence, not the level of VOUT.
+- CLK must have edges of about 2 ns, as in every bench. pump_en changes just after the falling
+  edge, while the clock gate's input is still falling, and no timing run covers that path.
+- Burst mode has conditions of its own (section 7.3).
 
-9 Noise
-=======
+10 Noise
+========
 
 The noise of the clocked output is not given. ngspice has no periodic noise analysis and its
 devices are silent in a transient, and a .noise run about one switch state reads low or not a
 number, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. The output's
 ripple (section 4) is the disturbance that the wells see from the pump.
 
-10 Verification
+11 Verification
 ===============
 
 CI runs the model's measurement tests with pytest and then `signoff run` on both
-configurations. Four planted faults are applied to a copy of the project and must be caught,
+configurations. Six planted faults are applied to a copy of the project and must be caught,
 as listed below.
 
 =============================  ========  ===========================================  ================
@@ -204,10 +318,12 @@ Fault                          Kind      Slip                                   
 ls_latch_source_gnd            circuit   wv_ls latch device sourced from GND           vneg_step_flips
 cfly_bottom_plate_decade       circuit   wv_cfly bottom-plate estimate 17.8 pF         noload_idd
                                          for 1.78 pF, a parameter of the model
+det_compensation_swapped       circuit   wv_det compensation capacitors swapped        det_delay_us
+                                         (12 units above the tap, 11 below)
 layout_latch_gate              layout    drawn phase-B latch gate on the wrong net     LVS of wv_core
 seq_state_sync_reset           logic     state register reset synchronously           logic_bench and
                                                                                       logic_reset
+seq_pump_en_rising             logic     pump_en register on the rising edge of CLK    logic_bench
 =============================  ========  ===========================================  ================
 
-All four were caught in the run of section 4. The clean-clone CI run took 1670 s of wall time
-on 8 cores.
+All six were caught in the run of section 4. @CI_TIMES@

@@ -347,3 +347,28 @@ worst delay to 0.64 us at tt and 0.82 us at ss_cold (detector bench, schematic).
 of the thresholds comes mostly from the small NMOS loads and the output mirrors, so a 4 times
 larger input pair made the first stage slower and did little for it. An L = 0.15 um output
 inverter leaked 107 nA at ff_hot, so the buffers use L of 0.25 to 0.5 um.
+
+19 Burst bench
+--------------
+
+The burst bench stops the transient at each pump_en edge with ngspice's `stop when` and goes
+on with `resume`, so one run covers exactly one period from a burst start to the next. The
+first version compared pump_en with a vector and failed with "no such node", because `stop
+when` takes a number. The steady-state initial conditions leave the level shifters' outputs at
+0 V, so the output moves by about 8 mV in the first 60 ns (burst bench, tt, extracted core).
+The output's extremes are therefore taken from the end of the first burst to 1 us after the
+second start, and the supply current over the whole period as the plan asks.
+
+One no-load period lasted 481 us at tt and cost 1366 s of CPU on a quiet machine (burst
+bench with `--at iload=0`, extracted core, with the detector before its coupling device was
+removed). That is above the 12 minutes that a CI bench may take, so CI runs the bench at
+2 uA and the no-load run is `make burst-noload`. At 2 uA each burst of 4 to 8 cycles costs
+about 160 to 210 pC, because near the stop threshold the pump delivers about as much charge a
+cycle as the drivers, the shifters and Cfly's bottom plate take, so the supply current less
+the load is about twice the load there.
+
+With the stop threshold at 0.9301 VDD the continuous output at 20 uA and tt settles at
+0.9298 VDD, so no burst at that load ends within the bench, and at 25 uA and ff_hot the output
+stays at 0.928 VDD, above the threshold of 0.9305 VDD (clean-clone CI run at commit 933046d).
+These loads of the plan sit at or just above the boundary loads, which the plan had put at
+about 21 and 25 uA from the first estimate of the threshold.

@@ -287,7 +287,7 @@ listed below.
        and cannot stay within 0.01 to 0.015 VDD at every corner.
      - The hysteresis is a resistor ratio. Two g5v0d10v5 switches give the comparator the
        tap while DET is high and a point 88 um lower on the divider while it is low.
-     - det bench, det.hysteresis_mv (0.0120 to 0.0126 VDD at the three corners)
+     - det bench, det.hysteresis_mv (0.0115 to 0.0126 VDD at the three corners)
    * - C5
      - major
      - The ramp clamp's thin oxide sees the magnitude of VOUT. By charge conservation a

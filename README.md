@@ -30,45 +30,59 @@ BURST ->|         |--> READY      +-------+   +---------+     |
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its limit, its source and
 the run that made it, the model's curves against load, supply and clock, the start-up
-waveform, the layout and the conditions of use. The table below gives each row's worst figure
-over the corners that the row names, from the clean-clone CI run of `make test` at commit
-6a3e343 (`signoff run` on signoff/wilvane.toml and signoff/wv_core.toml, reports in
+waveform, burst mode, the layout and the conditions of use. The table below gives each row's
+worst figure over the corners that the row names, from the clean-clone CI run of `make test`
+at commit @COMMIT@ (`signoff run` on signoff/wilvane.toml and signoff/wv_core.toml, reports in
 build/signoff/NAME/report.json). The whole-circuit rows simulate the extracted core (wv_pump,
 wv_drvp, wv_drvn and wv_bulk as drawn, capacitance-only extraction), while the level shifters,
-the MIM arrays and the sequencer's kit cells stay schematic, as planned. signoff therefore
-labels these rows "on the schematic". Source "extracted core" below means exactly this mix.
+the MIM arrays, the detector and the sequencer's kit cells stay schematic, as planned. signoff
+therefore labels these rows "on the schematic". Source "extracted core" below means exactly
+this mix. Every row other than the burst rows is taken with BURST low.
 
 | Row                  | Limit              | Figure       | Worst corner    | Source            | Bench     | Status       |
 |----------------------|--------------------|--------------|-----------------|-------------------|-----------|--------------|
-| noload_ratio         | >= 0.85 V/V        | 0.986 V/V    | ss_cold         | extracted core    | noload    | met          |
-| noload_idd           | <= 20 uA (tt)      | 13.56 uA     | tt              | extracted core    | noload    | met          |
-| load_vout_1v62       | <= -1.10 V         | -1.366 V     | ss_cold, 1.62 V | extracted core    | load      | met          |
-| ripple               | <= 150 mV          | 60.4 mV      | ff_hot          | extracted core    | load      | met          |
-| efficiency           | >= 50 % (tt)       | 65.9 %       | tt              | extracted core    | load      | met          |
+| noload_ratio         | >= 0.85 V/V        | 0.985 V/V    | ss_cold         | extracted core    | noload    | met          |
+| noload_idd           | <= 20 uA (tt)      | 13.87 uA     | tt              | extracted core    | noload    | met          |
+| load_vout_1v62       | <= -1.10 V         | -1.365 V     | ss_cold, 1.62 V | extracted core    | load      | met          |
+| ripple               | <= 150 mV          | 59.4 mV      | ff_hot          | extracted core    | load      | met          |
+| efficiency           | >= 50 % (tt)       | 65.5 %       | tt              | extracted core    | load      | met          |
 | startup_t90          | <= 250 us          | 65.6 us      | ss_cold         | extracted core    | startup   | met          |
-| startup_vmax         | <= 0.2 V           | 0.082 V      | ff_hot          | extracted core    | startup   | met          |
-| main_tt              | <= -1.30 V (tt)    | -1.575 V     | tt              | extracted core    | startup   | met          |
+| startup_vmax         | <= 0.2 V           | 0.081 V      | ff_hot          | extracted core    | startup   | met          |
+| main_tt              | <= -1.30 V (tt)    | -1.574 V     | tt              | extracted core    | startup   | met          |
 | main_corners         | <= -1.10 V         | -1.369 V     | ss_cold         | extracted core    | startup   | met          |
-| model_agree          | <= 60 mV           | 0.23 mV      | tt              | model, extracted  | model     | met          |
+| model_agree          | <= 60 mV           | 0.48 mV      | ff_hot          | model, extracted  | model     | met          |
 | logic_bench          | 0 failures         | 0            | once            | RTL               | logic     | met          |
 | logic_reset          | 0 unknown bits     | 0            | once            | RTL and gates     | logic     | met          |
 | flow_violations      | 0                  | 0            | once            | routed block      | flow      | met          |
-| flow_setup_slack     | >= 0 ns            | 2.70 ns      | slow            | routed block      | flow      | met          |
-| flow_hold_slack      | >= 0 ns            | 0.147 ns     | fast            | routed block      | flow      | met          |
-| efficiency_stretch   | >= 60 % (tt)       | 65.9 %       | tt              | extracted core    | load      | met          |
-| ripple_stretch       | <= 80 mV           | 60.4 mV      | ff_hot          | extracted core    | load      | met          |
+| flow_setup_slack     | >= 0 ns            | 2.86 ns      | slow            | routed block      | flow      | met          |
+| flow_hold_slack      | >= 0 ns            | 0.155 ns     | fast            | routed block      | flow      | met          |
+| efficiency_stretch   | >= 60 % (tt)       | 65.5 %       | tt              | extracted core    | load      | met          |
+| ripple_stretch       | <= 80 mV           | 59.4 mV      | ff_hot          | extracted core    | load      | met          |
 | ramp_vmax (own)      | <= 0.2 V           | 0.479 V      | ss_cold         | extracted core    | ramp      | out of reach |
 | vneg_step_flips (own)| 0                  | 0            | every corner    | schematic leaves  | vneg_step | met          |
+| det_stop_ratio (own) | 0.92 to 0.94 V/V   | 0.9293 V/V   | ss_cold         | detector schematic| det       | met          |
+| det_stop_ratio_mismatch (own) | 0.92 to 0.94, 10 samples | 0.9227 to 0.9369 | tt | detector schematic | det | met          |
+| det_hysteresis_mv (own) | >= 10 mV        | 20.5 mV      | ss_cold         | detector schematic| det       | met          |
+| det_delay_us (own)   | <= 1 us            | 0.824 us     | ss_cold         | detector schematic| det       | met          |
+| det_idd_na (own)     | <= 250 nA          | 242 nA       | ff_hot          | detector schematic| det       | met          |
+| burst_load_vout_1v62 (own) | <= -1.10 V   | -1.365 V     | ss_cold, 1.62 V | extracted core    | load      | met          |
+| burst_ratio (own)    | >= 0.85 V/V, 2 uA  | 0.910 V/V    | ss_cold         | extracted core    | burst     | met          |
+| burst_ripple_noload (own) | <= 150 mV, 2 uA | 96.8 mV    | ff_hot          | extracted core    | burst     | met          |
+| burst_idd (own)      | <= 5 uA, 2 uA      | 5.72 uA      | ff_hot          | extracted core    | burst     | open         |
+| burst_idd_tt (own)   | <= 2 uA, 2 uA (tt) | 3.95 uA      | tt              | extracted core    | burst     | open         |
+| burst_idd_stretch (own) | <= 1 uA, 2 uA (tt) | 3.95 uA   | tt              | extracted core    | burst     | stretch, missed |
+| burst_ripple_ss_cold (own) | <= 150 mV, 15 uA | 67.1 mV  | ss_cold         | extracted core    | burst     | met          |
+| burst_ripple_tt (own) | <= 150 mV, 20 uA  | no burst     | tt              | extracted core    | burst     | open         |
+| burst_ripple_ff_hot (own) | <= 150 mV, 25 uA | no burst  | ff_hot          | extracted core    | burst     | open         |
 | cfm_drop goals (own) | <= 0.4 V           | 0.117 V      | ff_hot          | extracted core    | startup   | met          |
 | vneg_slew goal (own) | <= 1 V/us          | 0.33 V/us    | ss_cold         | extracted core    | startup   | met          |
-| dead_time (wv_core)  | >= 3 ns            | 20.3 ns      | ff_hot          | extracted         | deadtime  | met          |
+| dead_time (wv_core)  | >= 3 ns            | 20.2 ns      | ff_hot          | extracted         | deadtime  | met          |
 | dead_time_mismatch   | >= 3 ns, 10 samples| 25.6 ns      | tt              | extracted         | deadtime  | met          |
 
-The four planted faults (two in circuits, one in the layout and one in the sequencer) were
-each caught in the same run. The drawn core passes Magic's full rules and the kit's KLayout
-deck with no error and matches its schematic in LVS. With the ramp clamp drawn it is 188 by
-257 um (48,426 um2), and `signoff run signoff/wv_core.toml` passed again with the same
-dead-time figures within 0.4 ns.
+The six planted faults (three in circuits, one in the layout and two in the sequencer) were
+each caught in the same run. The drawn core, with the ramp clamp, is 188 by 257 um
+(48,426 um2), passes Magic's full rules and the kit's KLayout deck with no error and matches
+its schematic in LVS.
 
 The supply-ramp row is the project's own. With RST_N low and VDD ramped from 0 V in 10 us,
 the well diode carries VOUT up with the supply before any device of the IP conducts. Three
@@ -76,16 +90,32 @@ recorded attempts in wv_bulk (doc/ramp_attempts/, schematic) brought the peak do
 at ss_cold at best, and no kit device can hold it at +0.2 V with the deep n-well on VDD
 without breaking the no-load rows (doc/design_review.rst, R8). The row carries these records
 as out of reach and stays in signoff/pending. The third attempt, a low-threshold MOS diode
-from VOUT to GND in the hold device's p-well, is part of wv_bulk and drawn in the core. Its
-figure in the table comes from `signoff sim signoff/wilvane.toml ramp` at each corner on the
-extracted layout (0.427 V at tt, 0.479 V at ss_cold and 0.367 V at ff_hot), not from the CI
-run above.
+from VOUT to GND in the hold device's p-well, is part of wv_bulk and drawn in the core, and
+the figure above is with it.
+
+The burst rows are the project's own (section 3). One no-load burst period costs more than
+12 minutes of CPU at tt, so CI runs the burst bench at 2 uA and the no-load run is
+`make burst-noload`. At 2 uA the supply current less the load misses burst_idd at ff_hot and
+burst_idd_tt, and at 20 uA (tt) and 25 uA (ff_hot) the load lies at or above the corner's
+boundary load, so no burst period forms. These rows stay in signoff/pending with their
+figures. The two modes compare as below at tt (extracted core, the CI run above, and the
+no-load burst run of `make burst-noload` named in the datasheet).
+
+| Figure                         | BURST low            | BURST high                  |
+|--------------------------------|----------------------|-----------------------------|
+| Pump clocked                   | every cycle          | while DET is high           |
+| Supply current, no load        | 13.87 uA             | 0.655 uA                    |
+| Supply current, 2 uA load      | not run              | 5.95 uA                     |
+| Supply current, 40 uA, 1.62 V  | 51.70 uA             | 51.70 uA                    |
+| Output at 40 uA, 1.62 V        | -1.392 V             | -1.392 V                    |
 
 Conditions of use:
 
 - RST_N must be low while VDD ramps, and VOUT then peaks at up to +0.48 V (ss_cold, 10 us
-  ramp, extracted layout, the ramp run named above).
+  ramp, extracted layout, the CI run above). RST_N must also be low before VDD falls.
 - The clock must keep running while VOUT is in use.
+- While the pump is parked in burst mode, VDD must not fall by more than 0.2 V (the ramp
+  clamp's oxide, by hand calculation).
 
 The corner crossings (`make crossings`) and a 30-sample mismatch run of the load bench
 (`make mismatch`) were run once, outside CI, and are recorded in doc/corners.rst.
@@ -161,19 +191,9 @@ The make targets are listed below.
 | `make datasheet`  | `make curves` and the datasheet's results table (RUN names the run)                   |
 | `make crossings`  | block benches at the corner crossings, outside CI                                     |
 | `make mismatch`   | 30 mismatch samples of the load bench at tt, outside CI                               |
+| `make burst-noload` | one no-load burst period a corner, outside CI (about 10 to 35 minutes of CPU a run) |
 | `make picture`    | the layout picture doc/wv_core_layout.png                                             |
 
-CI (`.ci/run`) installs what it uses and calls `make test`. The clean-clone run behind the
-figures in section 1 (commit 6a3e343) took 1670 s of wall time on a machine where `nproc`
-gave 8, with SIGNOFF OPEN for wilvane (only the out-of-reach ramp row open) and SIGNOFF PASS
-for wv_core. The start-up bench, the longest run, took 14 to 17 minutes a corner with eight
-runs side by side. signoff starts the benches in the order of the locked rows, so the
-start-up runs begin only once the first no-load and load runs have finished, after about
-5 minutes. A second run at commit 7d32cfe, with the same figures, took 1798 s, which is at
-the 30 minutes that CI aims at. The model bench then ran its load deck beside its block
-decks, and the eleven simulations on eight cores slowed the start-up runs. It now runs them
-in turn. The last clean-clone run, at commit 59cfdaa, gave the same figures in 2340 s, over
-the 30-minute aim. The machine ran slower during that run, because the model bench's load
-deck took 571 to 640 s of CPU time against 281 to 342 s for the same deck in the run before,
-and the start-up runs took 21 to 25 minutes a corner. A 2-core machine should need about an
-hour at the earlier speed, which has not been measured.
+CI (`.ci/run`) installs what it uses and calls `make test` under /usr/bin/time, and prints
+its wall time and the CPU time (user plus system) of every process that make waits for.
+@CI_TEXT@
