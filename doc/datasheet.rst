@@ -252,7 +252,7 @@ burst_idd_tt are therefore on the list of open items in CI, while the no-load ru
 Near each corner's boundary load the parked output rises fastest and the ripple is largest.
 At 15 uA and ss_cold one period lasts 20 us with 67.1 mV of ripple. At 20 uA
 and tt, and at 25 uA and ff_hot, the continuous output stays above the stop threshold
-(-0.9298 and -0.928 VDD), so the pump runs on every clock and no burst period forms.
+(-0.9295 and -0.9279 VDD after 30 us), so the pump runs on every clock and no burst period forms.
 
 .. image:: burst.png
 

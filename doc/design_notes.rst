@@ -329,7 +329,9 @@ builds with `make seq` like the product.
 
 With pump_en registered on the falling edge the logic bench samples an eighth of a period
 after that edge instead of at the middle of the period. The counted phase lengths are
-unchanged.
+unchanged. The first phase B of CHARGE now comes one cycle later, so CHARGE gives the
+pump 15 phase B cycles instead of 16, and startup_t90 at tt moved from 60.6 to 61.6 us
+(clean-clone CI runs at commits 6a3e343 and 933046d, extracted core).
 
 18 Level detector
 -----------------
