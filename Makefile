@@ -87,7 +87,7 @@ curves:
 	python3 scripts/startup_plot.py --build build/signoff/wilvane/spec/startup \
 	  --out doc/startup.png --run "$(RUN)"
 	python3 scripts/burst_plot.py --wave build/signoff/wilvane/spec/burst/tt/burst_wave.txt \
-	  --out doc/burst.png --title "One burst period at 2 uA, tt, extracted core $(RUN)"
+	  --out doc/burst.png --title "One burst period at 2 uA, tt, extracted core, $(RUN)"
 
 # datasheet plots and results table, from the last `make test` (RUN names it)
 datasheet: curves

@@ -200,10 +200,10 @@ edges, from the crossing of the threshold found in the slow sweep to DET at VDD/
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
 Stop threshold, -VOUT/VDD         0.9301    0.9293    0.9305
-Restart threshold, -VOUT/VDD      0.9181    0.9167    0.9190
-Hysteresis (mV)                   21.5      20.5      22.7
-Delay, 30 mV step (us)            0.454     0.577     0.376
-Delay, 40 mV/us ramp (us)         0.641     0.824     0.544
+Restart threshold, -VOUT/VDD      0.9181    0.9163    0.9190
+Hysteresis (mV)                   21.5      21.2      22.7
+Delay, 30 mV step (us)            0.454     0.554     0.376
+Delay, 40 mV/us ramp (us)         0.641     0.806     0.544
 Divider current (nA)              110       93        131
 Comparator current (nA)           75        46        111
 Detector supply current (nA)      185       138       242
@@ -212,7 +212,7 @@ Detector supply current (nA)      185       138       242
 Over 10 mismatch samples at tt the stop threshold lies between 0.9227 and 0.9369 of VDD. The
 hysteresis is a resistor ratio, since two switches give the comparator the tap while DET is
 high and a point 88 um lower on the divider while it is low, so it stays between 0.0115 and
-0.0126 VDD at the three corners, within the plan's 0.01 to 0.015 VDD.
+0.0131 VDD at the three corners, within the plan's 0.01 to 0.015 VDD.
 
 7.2 Supply current against load
 -------------------------------
@@ -249,10 +249,18 @@ At 2 uA the pump delivers about as much charge a cycle as each cycle costs near 
 threshold, so the supply current less the load is about twice the load. burst_idd and
 burst_idd_tt are therefore on the list of open items in CI, while the no-load run meets them.
 
+In the whole circuit DET falls 2 to 3 us after VOUT crosses the stop threshold, against
+0.43 us in the detector bench, so each burst runs about two cycles past it, to about
+-0.945 VDD, and the ripple is about 90 mV where the hysteresis and one phase B step would give
+about 55 mV.
+
 Near each corner's boundary load the parked output rises fastest and the ripple is largest.
 At 15 uA and ss_cold one period lasts 20 us with 67.1 mV of ripple. At 20 uA
 and tt, and at 25 uA and ff_hot, the continuous output stays above the stop threshold
 (-0.9295 and -0.9279 VDD after 30 us), so the pump runs on every clock and no burst period forms.
+
+The plot below shows one burst period at 2 uA and tt in the run of section 4, with VOUT, DET
+and pump_en.
 
 .. image:: burst.png
 
@@ -261,9 +269,10 @@ and tt, and at 25 uA and ff_hot, the continuous output stays above the stop thre
 
 - BURST may change at any time. It passes two flip-flops on CLK and takes effect in RUN only.
 - The thresholds follow VDD for a steady supply. A step of VDD reaches the tap about 9 % short
-  and shifts the thresholds for about 300 us.
+  and shifts the thresholds for about 300 us (hand calculation).
 - Loads above each corner's boundary load (about 15.6 uA at ss_cold, 20 uA at tt and 24 uA at
-  ff_hot) keep the pump running on every clock, as with BURST low.
+  ff_hot, by hand from the continuous figures of section 4) keep the pump running on every
+  clock, as with BURST low.
 - While the pump is parked, VDD must not fall by more than 0.2 V, because the well diode
   carries VOUT down with it and the ramp clamp's thin oxide must not see more than 1.98 V
   (hand calculation from the well and output capacitances, not simulated).
@@ -326,4 +335,5 @@ seq_state_sync_reset           logic     state register reset synchronously     
 seq_pump_en_rising             logic     pump_en register on the rising edge of CLK    logic_bench
 =============================  ========  ===========================================  ================
 
-All six were caught in the run of section 4. @CI_TIMES@
+All six were caught in the run of section 4. The clean-clone CI run took 2102 s of wall time and
+12,322 s of CPU time on 8 cores.

@@ -345,7 +345,8 @@ unnecessary and was removed.
 The first comparator took 1.1 to 1.5 us at tt, and one whose hysteresis came from
 cross-coupled loads was slower still. Small output-mirror and first-inverter devices (PMOS
 mirror W = 0.5 um, L = 1 um, inverter L = 0.25 um) and a tail of about 50 nA brought the
-worst delay to 0.64 us at tt and 0.82 us at ss_cold (detector bench, schematic). The spread
+worst delay to 0.64 us at tt and 0.81 us at ss_cold (detector bench, schematic, clean-clone
+CI run at commit a474f8d). The spread
 of the thresholds comes mostly from the small NMOS loads and the output mirrors, so a 4 times
 larger input pair made the first stage slower and did little for it. An L = 0.15 um output
 inverter leaked 107 nA at ff_hot, so the buffers use L of 0.25 to 0.5 um.
@@ -374,3 +375,14 @@ With the stop threshold at 0.9301 VDD the continuous output at 20 uA and tt sett
 stays at 0.928 VDD, above the threshold of 0.9305 VDD (clean-clone CI run at commit 933046d).
 These loads of the plan sit at or just above the boundary loads, which the plan had put at
 about 21 and 25 uA from the first estimate of the threshold.
+
+In the whole circuit DET falls 2.1 to 2.9 us after the tap crosses 0 V, against 0.43 us for
+a step in the detector bench (a 62 us transient of the burst bench at 2 uA and tt with the
+tap saved, netlists of commit fc72f94, extracted core). The tap follows its divider line
+within 0.2 mV throughout, so the delay lies in the comparator. Each burst therefore runs about
+two cycles past the stop threshold, to about -0.945 VDD, and the ripple at 2 uA is 89 mV
+where hysteresis and one phase B step would give about 55 mV. VOUT jumps by 10 to 20 mV at
+the start of each phase B, and the compensated divider passes these spikes to the tap, so
+each cycle pushes the slow comparator back. This is the likely cause, and it has not been
+shown by a run of its own. A low-pass filter of about 1 us at the comparator's input is the
+next step, with the detector bench taking the same spikes.

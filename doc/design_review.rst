@@ -287,7 +287,7 @@ listed below.
        and cannot stay within 0.01 to 0.015 VDD at every corner.
      - The hysteresis is a resistor ratio. Two g5v0d10v5 switches give the comparator the
        tap while DET is high and a point 88 um lower on the divider while it is low.
-     - det bench, det.hysteresis_mv (0.0115 to 0.0126 VDD at the three corners)
+     - det bench, det.hysteresis_mv (0.0115 to 0.0131 VDD at the three corners)
    * - C5
      - major
      - The ramp clamp's thin oxide sees the magnitude of VOUT. By charge conservation a
@@ -303,7 +303,7 @@ listed below.
      - A resistor tail spreads the comparator current about 3 to 1 over the corners, so
        the detector may exceed 250 nA at ff_hot or be slow at ss_cold.
      - Tail of about 50 nA at tt. Comparator 46, 75 and 111 nA at ss_cold, tt and ff_hot.
-     - det bench, det.idd_na (242 nA at ff_hot) and det.delay_us (0.82 us at ss_cold)
+     - det bench, det.idd_na (242 nA at ff_hot) and det.delay_us (0.81 us at ss_cold)
    * - C7
      - minor
      - A 29 Mohm divider draws 150 nA at ff_hot, exactly its budget.
@@ -335,3 +335,12 @@ listed below.
        still near 0.4 VDD, a path that no timing run covers.
      - No change at the benches' 2 ns edges. The datasheet states the clock's edges.
      - burst bench and load deck at 2 ns edges
+   * - C12
+     - minor
+     - Found after the review, in the burst bench: DET falls 2.1 to 2.9 us after the tap
+       crosses 0 V in the whole circuit, against 0.43 us in the detector bench, so each
+       burst runs about two cycles past the stop threshold.
+     - No fix in this release. The ripple in bursts stays within its rows (89 to 97 mV at
+       2 uA). The likely cause, the phase-B spikes of VOUT passed to the tap, is recorded
+       in the design notes with the next step.
+     - burst bench at 2 uA (ripple) and a 62 us transient of it with the tap saved

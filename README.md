@@ -32,7 +32,7 @@ The datasheet, doc/datasheet.rst, gives every row at each corner with its limit,
 the run that made it, the model's curves against load, supply and clock, the start-up
 waveform, burst mode, the layout and the conditions of use. The table below gives each row's
 worst figure over the corners that the row names, from the clean-clone CI run of `make test`
-at commit @COMMIT@ (`signoff run` on signoff/wilvane.toml and signoff/wv_core.toml, reports in
+at commit a474f8d (`signoff run` on signoff/wilvane.toml and signoff/wv_core.toml, reports in
 build/signoff/NAME/report.json). The whole-circuit rows simulate the extracted core (wv_pump,
 wv_drvp, wv_drvn and wv_bulk as drawn, capacitance-only extraction), while the level shifters,
 the MIM arrays, the detector and the sequencer's kit cells stay schematic, as planned. signoff
@@ -62,8 +62,8 @@ this mix. Every row other than the burst rows is taken with BURST low.
 | vneg_step_flips (own)| 0                  | 0            | every corner    | schematic leaves  | vneg_step | met          |
 | det_stop_ratio (own) | 0.92 to 0.94 V/V   | 0.9293 V/V   | ss_cold         | detector schematic| det       | met          |
 | det_stop_ratio_mismatch (own) | 0.92 to 0.94, 10 samples | 0.9227 to 0.9369 | tt | detector schematic | det | met          |
-| det_hysteresis_mv (own) | >= 10 mV        | 20.5 mV      | ss_cold         | detector schematic| det       | met          |
-| det_delay_us (own)   | <= 1 us            | 0.824 us     | ss_cold         | detector schematic| det       | met          |
+| det_hysteresis_mv (own) | >= 10 mV        | 21.2 mV      | ss_cold         | detector schematic| det       | met          |
+| det_delay_us (own)   | <= 1 us            | 0.806 us     | ss_cold         | detector schematic| det       | met          |
 | det_idd_na (own)     | <= 250 nA          | 242 nA       | ff_hot          | detector schematic| det       | met          |
 | burst_load_vout_1v62 (own) | <= -1.10 V   | -1.365 V     | ss_cold, 1.62 V | extracted core    | load      | met          |
 | burst_ratio (own)    | >= 0.85 V/V, 2 uA  | 0.910 V/V    | ss_cold         | extracted core    | burst     | met          |
@@ -196,4 +196,17 @@ The make targets are listed below.
 
 CI (`.ci/run`) installs what it uses and calls `make test` under /usr/bin/time, and prints
 its wall time and the CPU time (user plus system) of every process that make waits for.
-@CI_TEXT@
+The clean-clone run behind the figures in section 1 (commit a474f8d, with an empty HOME)
+took 2102 s of wall time and 12,322 s of CPU time (12,263 s user and
+59 s system) on a machine where `nproc` gave 8, with SIGNOFF OPEN for wilvane
+and SIGNOFF PASS for wv_core. Both times are above the aims of 30 minutes and 12,000 s, so a
+2-core machine would need about 1.7 hours, and this is listed in signoff/pending.
+The run before it, at commit fc72f94 with ngspice's default linear solver, took
+2780 s and 16,108 s. KLU, now set for every run in signoff/wilvane.toml, gave the same
+figures within a few parts in 10,000. The start-up bench, the longest run, starts only once
+the first no-load and load runs have finished and then takes 20 to 25 minutes a corner with
+eight runs side by side. One start-up run at tt with the default solver took 1322 s with the
+detector and the ramp clamp, 1137 s with the detector replaced by a bare divider, 1135 s
+without the clamp and 1075 s on the core before burst mode at commit c6cef5e (`signoff sim`,
+three runs side by side). Burst mode adds about 3,000 s of CPU in its own benches, and eight
+runs side by side take about 1.5 times the CPU time of one run alone (the load deck at tt, 343 s alone).
