@@ -25,7 +25,7 @@ xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 * 0 V would follow VOUT down through its capacitors to about -0.8 V and
 * forward-bias its switches, which no real power-up does.
 .ic v(vdd)={vdd} v(vsrc)={vdd}
-.ic v(xdut.xdet.tap)={vdd * 0.93 / 1.93}
+.ic v(xdut.xdet.tap)={vdd * tap_ratio}
 
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.

@@ -69,14 +69,7 @@ def transistor_values(path):
         raise InputError(str(error)) from None
     table = {}
     for record in records:
-        vdd = None
-        for item in record["where"].split()[1:]:
-            if item.startswith("vdd="):
-                try:
-                    vdd = float(item[4:])
-                except ValueError:
-                    raise InputError(f"{path}: {record['row']} at {record['where']!r} "
-                                     "has no number for vdd") from None
+        vdd = record["params"].get("vdd")
         table[(record["row"], record["corner"], vdd)] = (record["value"], record["netlist"])
     return table
 

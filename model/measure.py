@@ -129,11 +129,31 @@ def read_waveform(path, names, points=100):
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
+def _where(where, path, line):
+    """Corner, parameters and mismatch sample of a where field."""
+    words = where.replace(",", " ").split()
+    params, sample = {}, None
+    rest = iter(words[1:])
+    for word in rest:
+        if word == "sample":
+            number = next(rest, "")
+            if not number.isdigit():
+                raise MeasureError(f"{path} line {line}: sample without its number")
+            sample = int(number)
+        elif "=" in word:
+            name, text = word.split("=", 1)
+            params[name] = spice_number(text)
+        else:
+            raise MeasureError(f"{path} line {line}: {word!r} in where is not understood")
+    return words[0], params, sample
+
+
 def read_values(path):
     """signoff's values.csv, one dict a line, with the value as a float.
 
-    Each record also carries its corner, the first word of where (such as
-    "ss_cold vdd=1.62" or "tt sample 3").
+    Each record also carries what where names: its corner (the first word,
+    as in "ss_cold vdd=1.62" or "tt sample 3"), its parameters as numbers
+    and its mismatch sample, or None.
     """
     path = Path(path)
     if not path.is_file():
@@ -161,8 +181,9 @@ def read_values(path):
                 if not math.isfinite(number):
                     raise MeasureError(f"{path} line {line}: value of {record['row']} "
                                        "is not finite")
+                corner, params, sample = _where(record["where"], path, line)
                 records.append({"row": record["row"], "where": record["where"],
-                                "corner": record["where"].split()[0].rstrip(","),
+                                "corner": corner, "params": params, "sample": sample,
                                 "value": number, "unit": record["unit"],
                                 "netlist": record["netlist"]})
         except csv.Error as error:

@@ -44,7 +44,7 @@ def load_values(path):
     values = {}
     for record in read_values(path):
         by_corner = values.setdefault(record["row"], {})
-        if "sample" in record["where"]:
+        if record["sample"] is not None:
             by_corner.setdefault(record["corner"], []).append(record["value"])
         else:
             # a row that two benches' lines print at one corner keeps its first

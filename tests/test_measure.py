@@ -90,9 +90,11 @@ def test_values_of_the_known_table():
     records = read_values(CASES / "values.csv")
     assert len(records) == 10
     assert records[0] == {"row": "noload_ratio", "where": "tt", "corner": "tt",
+                          "params": {}, "sample": None,
                           "value": 0.9871, "unit": "V/V", "netlist": "extracted"}
     assert records[4]["where"] == "ss_cold vdd=1.62"
     assert records[4]["corner"] == "ss_cold"
+    assert records[4]["params"] == {"vdd": 1.62}
     assert records[4]["value"] == -1.3656
     assert [record["value"] for record in records if record["row"] == "ripple"] == \
         [56.04, 53.00, 60.40]
@@ -105,6 +107,7 @@ def test_values_of_mismatch_samples():
     assert [record["corner"] for record in records] == ["tt", "ss_cold", "ff_hot", "tt", "tt", "tt"]
     assert records[1]["value"] == 39.667
     assert records[4]["where"] == "tt sample 2"
+    assert records[4]["sample"] == 2
     assert records[4]["value"] == 26.191
     assert {record["netlist"] for record in records} == {"layout"}
 
