@@ -199,7 +199,9 @@ from its runs and from reading the gate netlist.
 
 Burst mode was drafted after the specification had been built and signed off in continuous
 mode, and its plan was reviewed by hand against the kit's numbers before any design work.
-The four findings and their fixes are listed below.
+The four findings and their fixes are listed below. Figures in the table come from the
+clean-clone CI run at commit a474f8d (detector bench on the schematic, whole-circuit benches
+on the extracted core) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +234,8 @@ The four findings and their fixes are listed below.
      - At no load one burst period lasts 0.5 ms or more, and three periods would cost about
        35 minutes of CPU a corner.
      - The burst bench covers one period, from a start at the upper threshold to the second
-       burst start. One no-load period cost 1366 s of CPU at tt, above the 12 minutes
+       burst start. One no-load period cost 1366 s of CPU at tt (burst bench with no load,
+       extracted core, commit 5be2af9), above the 12 minutes
        allowed, so the no-load run is `make burst-noload` and CI runs the bench at 2 uA.
      - burst bench's cpu_s; CI wall and CPU time in the README
    * - B4
@@ -248,7 +251,9 @@ The four findings and their fixes are listed below.
 Before the pins changed, the build of burst mode (the BURST pin, wv_det, the sequencer's
 falling-edge pump_en, the ramp clamp and the planned benches) was read against the
 specification and the plan by a reviewer with no part in it. The findings that held are
-listed below.
+listed below. Figures come from the clean-clone CI run at commit a474f8d (detector bench on
+the schematic, whole-circuit benches on the extracted core), and those marked as hand
+calculations from no run.
 
 .. list-table::
    :header-rows: 1
