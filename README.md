@@ -200,7 +200,10 @@ The clean-clone run behind the figures in section 1 (commit a474f8d, with an emp
 took 2102 s of wall time and 12,322 s of CPU time (12,263 s user and
 59 s system) on a machine where `nproc` gave 8, with SIGNOFF OPEN for wilvane
 and SIGNOFF PASS for wv_core. Both times are above the aims of 30 minutes and 12,000 s, so a
-2-core machine would need about 1.7 hours. Both aims are open.
+2-core machine would need about 1.7 hours. A later clean-clone run at commit 9b9d8b1, the
+same code with documents only changed, took 1521 s of wall time and 8,991 s of CPU time
+(8,941 s user, 50 s system) with the same verdicts, inside both aims, so the time of a run
+varies by about 40 % on this machine and the aims are met only in the faster runs.
 The run before it, at commit fc72f94 with ngspice's default linear solver, took
 2780 s and 16,108 s. KLU, now set for every run in signoff/wilvane.toml, gave the same
 figures within a few parts in 10,000. The start-up bench, the longest run, starts only once
