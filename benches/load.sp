@@ -14,9 +14,7 @@ rclk   clk_s clk   1k
 vrst   rst_s 0     {vdd}
 rrst   rst_s rst_n 1k
 
-* BURST low unless a row sets burst = 1
-.param burst = 0
-vbst   bst_s 0     {burst * vdd}
+vbst   bst_s 0     0
 rbst   bst_s burst 1k
 
 xdut   vdd 0 clk rst_n burst ready vout  wilvane
@@ -39,7 +37,7 @@ xload  vout vdd 0  wv_load area=1.883e6
 
 .control
 set num_threads=1
-save v(vout) v(ready) v(vsrc) v(xdut.vneg) v(xdut.cfm) i(vsup) i(v.xload.vsense)
+save v(vout) v(ready) v(vsrc) v(xdut.vneg) v(xdut.cfm) v(xdut.det) i(vsup) i(v.xload.vsense)
 let periods = 40
 let tries = 0
 let drift = 1
@@ -83,6 +81,13 @@ let cfm_drop = v(xdut.vneg) - v(xdut.cfm)
 meas tran cfm_drop_v max cfm_drop
 meas tran ready_min min v(ready) from=0.1u to=$&tend
 
+* DET from before the first falling edge of CLK (1 us) to the end, as a
+* fraction of VDD. While it stays high the sequencer sets pump_en on
+* every falling edge with BURST high too, so the run stands for both
+* modes.
+meas tran det_min min v(xdut.det) from=0.5u to=$&tend
+let det_min_ratio = det_min / vddv
+
 if ready_min < 0.9 * vddv
   echo "error: READY fell during the run"
 else
@@ -96,6 +101,7 @@ else
 end
 echo "cfm_drop_v = $&cfm_drop_v"
 echo "ready_min = $&ready_min"
+echo "det_min_ratio = $&det_min_ratio"
 echo "drift_mv = $&drift_mv"
 .endc
 .end

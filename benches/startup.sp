@@ -34,7 +34,7 @@ xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 .control
 set num_threads=1
 save v(vout) v(ready) v(vsrc) v(xdut.vneg) v(xdut.cfm) v(xdut.weak) v(rst_n)
-tran 2n 120u 0 10n uic
+tran 2n 100u 0 10n uic
 
 * waveform for the datasheet's plot, left in the run folder
 set wr_singlescale
@@ -42,10 +42,10 @@ set wr_vecnames
 wrdata startup_wave.txt v(vout) v(xdut.vneg) v(ready) v(rst_n)
 let vhalf = vecmax(v(vsrc)) / 2
 
-* final value and settling
-meas tran vlast avg v(vout) from=110u to=120u
-meas tran vbefore avg v(vout) from=100u to=110u
-let drift_mv = abs(vlast - vbefore) * 100
+* final value and settling, over the last two 5 us windows
+meas tran vlast avg v(vout) from=95u to=100u
+meas tran vbefore avg v(vout) from=90u to=95u
+let drift_mv = abs(vlast - vbefore) * 200
 meas tran vmax max v(vout)
 let v90 = 0.9 * vlast
 meas tran t_rst when v(rst_n)=$&vhalf rise=1
@@ -61,7 +61,7 @@ meas tran t_weak when v(xdut.weak)=$&vhalf rise=1
 let n_first = ceil(t_weak * 1e6)
 let slew = 0
 let k = n_first
-while k < 119
+while k < 99
   let ta = (k + 0.49) * 1e-6
   let tb = (k + 1.49) * 1e-6
   meas tran va find v(xdut.vneg) at=$&ta
@@ -76,7 +76,7 @@ let vneg_slew_vus = slew
 
 meas tran t_ready when v(ready)=$&vhalf rise=1
 let t_ready_us = (t_ready - t_rst) * 1e6
-meas tran ready_end find v(ready) at=120u
+meas tran ready_end find v(ready) at=100u
 
 * The run ends once the output is settled well past t90, and figures
 * stand only while it drifts by less than 1 mV a period.
