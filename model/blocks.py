@@ -4,7 +4,7 @@
 """Reduce the tables of the block decks to the model's parameters."""
 import numpy as np
 
-from model.measure import MeasureError, column, integral, mean, on_time, read_wrdata
+from model.measure import MeasureError, column, integral, mean, on_time, read_wrdata, require
 from model.netlists import BULK_TEST, RAMP, STATIC_STOP, SWITCH_TEST
 
 # Supply grid: the specification's range and its middle. VNEG grid: the
@@ -153,3 +153,43 @@ def parameters(static_tables, clocked_tables, capacitance_table, conditions, vdd
         "cm": float(np.mean(cm)),
         **capacitances(read_wrdata(capacitance_table)),
     }
+
+
+#------------------------------------------------------------
+# Detector and park
+#------------------------------------------------------------
+DETECTOR_FIGURES = ("stop_ratio", "start_ratio", "step_fall_us", "ramp_rise_us", "idd_na",
+                    "divider_na")
+PARKED_FIGURES = ("parked_na", "parked_first_na", "parked_last_na", "leak_na", "well_na",
+                  "pump_en_max")
+
+
+def detector(figures):
+    """Thresholds, delays and currents of wv_det from its bench's figures.
+
+    The stop delay is the one after a step of VOUT, as a phase B gives, and
+    the restart delay the one on a ramp, as a parked output rises.
+    """
+    stop, start, fall, rise, supply, divider = require(figures, DETECTOR_FIGURES)
+    if not 0 < start < stop < 1:
+        raise MeasureError(f"detector thresholds out of order: stop {stop:.5g}, "
+                           f"start {start:.5g} of VDD")
+    for name, value in (("stop delay", fall), ("restart delay", rise),
+                        ("supply current", supply), ("divider current", divider)):
+        if not value > 0:
+            raise MeasureError(f"detector {name} reads {value:.4g}")
+    return {"stop_ratio": stop, "start_ratio": start, "delay_stop": fall * 1e-6,
+            "delay_start": rise * 1e-6, "supply": supply * 1e-9, "divider": divider * 1e-9}
+
+
+def parked(figures):
+    """Supply current and leakage of the parked logic, drivers and core."""
+    supply, first, last, leak, well, enable = require(figures, PARKED_FIGURES)
+    if enable > 0.5:
+        raise MeasureError(f"pump_en rose to {enable:.3g} VDD in the parked run")
+    if abs(first - last) > 0.05 * abs(last) + 2.0:
+        raise MeasureError(f"parked supply current not settled: {first:.4g} nA, then "
+                           f"{last:.4g} nA")
+    if not supply > 0:
+        raise MeasureError(f"parked supply current reads {supply:.4g} nA")
+    return {"supply": supply * 1e-9, "leak": leak * 1e-9, "well": well * 1e-9}

@@ -350,3 +350,194 @@ def capacitance_deck(root, header, cells, vdd, biases, table, frequency):
               f"ac lin 1 {frequency:g} {frequency:g}", *lets,
               f"wrdata {table} " + " ".join(names), ".endc", ".end", ""]
     return "\n".join(parts), conditions
+
+
+#------------------------------------------------------------
+# Subcircuit ports
+#------------------------------------------------------------
+def subckt_ports(path, name):
+    """Ports of one .subckt in a netlist file, continuation lines joined."""
+    lines = _lines(path)
+    for number, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) < 2 or tokens[0].lower() != ".subckt" or tokens[1] != name:
+            continue
+        ports = tokens[2:]
+        for follow in lines[number + 1:]:
+            if not follow.startswith("+"):
+                break
+            ports += follow[1:].split()
+        return [port for port in ports if "=" not in port]
+    raise MeasureError(f"no .subckt {name} in {path}")
+
+
+def pin_nets(tokens, ports, subckt):
+    """Net on each port of one instance line, by position."""
+    nets = [token for token in tokens[1:-1] if "=" not in token]
+    if len(nets) != len(ports):
+        raise MeasureError(f"instance {tokens[0]} has {len(nets)} nets and {subckt} "
+                           f"has {len(ports)} ports ({' '.join(ports)})")
+    return dict(zip(ports, nets))
+
+
+#------------------------------------------------------------
+# Bench decks on the corner's cells
+#------------------------------------------------------------
+def bench_copy(root, bench, header, cells, top=None, params=None):
+    """A deck of benches/, its cell includes replaced by the corner's files.
+
+    An include of wilvane.spice becomes the header, the cells and the top
+    copy. Includes of a listed cell become the header and the cells. Every
+    name in params must have its own .param line, which is replaced.
+    """
+    folder = Path(root) / "benches"
+    params = dict(params or {})
+    out, replaced = [], False
+    for line in _lines(folder / bench):
+        match = re.match(r"^\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+        stem = Path(match[1]).stem if match else None
+        param = re.match(r"^\.param\s+(\w+)\s*=", line.strip(), re.IGNORECASE)
+        if stem == "wilvane" and top is not None:
+            out += [f".include {header}", f".include {cells}", f".include {top}"]
+            replaced = True
+        elif stem in CELLS:
+            if not replaced:
+                out += [f".include {header}", f".include {cells}"]
+            replaced = True
+        elif param and param[1] in params:
+            out.append(f".param {param[1]} = {params.pop(param[1])}")
+        else:
+            out.append(_absolute_include(line, folder))
+    if not replaced:
+        raise MeasureError(f"benches/{bench} includes none of the cells")
+    if params:
+        raise MeasureError(f"benches/{bench} has no .param " + ", ".join(params))
+    return "\n".join(out) + "\n"
+
+
+#------------------------------------------------------------
+# Parked deck
+#------------------------------------------------------------
+DET_INPUTS = ("VOUT", "VDD", "GND")
+TOP_NETS = {"VDD": "vdd", "GND": "0", "CLK": "clk", "RST_N": "rst_n", "BURST": "burst",
+            "READY": "ready", "VOUT": "vout"}
+PARK_SETTLE = 3e-6
+PARK_PERIODS = 4
+
+
+def parked_subckt(root, cells):
+    """The top level without its detector, whose outputs become ports.
+
+    The detector's ports are read from the cells netlist, and every port
+    other than its input and supplies is taken as an output.
+    """
+    ports, body = top_subckt(root)
+    det_ports = subckt_ports(cells, "wv_det")
+    missing = [port for port in DET_INPUTS if port not in det_ports]
+    if missing:
+        raise MeasureError("wv_det has no port " + ", ".join(missing))
+    found = instances(body, "wv_det")
+    if len(found) != 1:
+        raise MeasureError(f"the wilvane subcircuit holds {len(found)} wv_det instances, not one")
+    nets = pin_nets(found[0], det_ports, "wv_det")
+    outputs = [nets[port] for port in det_ports if port not in DET_INPUTS]
+    if not outputs:
+        raise MeasureError("wv_det has no output port")
+    kept = [line for line in body if line.split()[:1] != found[0][:1]]
+    text = "\n".join([
+        "* wilvane without its detector, whose outputs are ports",
+        f".subckt model_parked {' '.join(ports + outputs)}",
+        *kept,
+        ".ends model_parked",
+        "",
+    ])
+    return text, ports, outputs
+
+
+def parked_deck(root, header, cells, vpark):
+    """Sequencer, drivers and core parked in RUN with CLK running.
+
+    BURST is high and every detector output is held low, so pump_en stays
+    low. VOUT is held at vpark through vhold, whose current is the leakage
+    into VOUT and VNEG, and the load's well diode is sensed on its own.
+    """
+    root = Path(root).resolve()
+    conditions = load_conditions(root)
+    subckt, ports, outputs = parked_subckt(root, cells)
+    unknown = [port for port in ports if port not in TOP_NETS]
+    if unknown:
+        raise MeasureError("ports of wilvane unknown to the parked deck: " + ", ".join(unknown))
+    state = root / "build/seq/wv_seq_burst.ic"
+    if not state.is_file():
+        raise MeasureError(f"no file {state}")
+    includes = [_absolute_include(line, root / "netlist") for line in _lines(root / "netlist/wilvane.spice")
+                if re.match(r"^\.include\s", line.strip(), re.IGNORECASE)
+                and Path(line.split()[1]).stem not in CELLS]
+    timing = (f"{conditions['delay']:g} {conditions['rise']:g} {conditions['fall']:g} "
+              f"{conditions['width']:g} {conditions['period']:g}")
+    start = PARK_SETTLE
+    stop = start + PARK_PERIODS * conditions["period"]
+    middle = start + PARK_PERIODS // 2 * conditions["period"]
+    held = [f"rdo{index} {net}_h 0 1k" for index, net in enumerate(outputs)]
+    instance = " ".join([TOP_NETS[port] for port in ports] + [f"{net}_h" for net in outputs])
+    vneg = f"{vpark:.6g}"
+    deck = [
+        "* Model parameters: logic and drivers parked, CLK running",
+        f".include {header}",
+        f".include {cells}",
+        *includes,
+        f".include {root}/benches/load.inc",
+        f".include {state}",
+        "",
+        subckt,
+        "vsup   vsrc  0     {vdd}",
+        "rsup   vsrc  vdd   1",
+        "cdec   vdd   0     10n",
+        f"vclk   clk_s 0     pulse(0 {{vdd}} {timing})",
+        "rclk   clk_s clk   1k",
+        "vrst   rst_s 0     {vdd}",
+        "rrst   rst_s rst_n 1k",
+        "vbst   bst_s 0     {vdd}",
+        "rbst   bst_s burst 1k",
+        *held,
+        f"xdut   {instance}  model_parked",
+        f"vhold  vout  0     {vneg}",
+        "vwell  vout  vwl   0",
+        f"xload  vwl   vdd   0  wv_load area={conditions['load_area']:g} iload=0",
+        "",
+        "* Cfly held at VDD and VNEG at VOUT, as in a park",
+        f".ic v(xdut.vneg)={vneg} v(xdut.vneg_c)={vneg}",
+        ".ic v(xdut.cfp)={vdd} v(xdut.cfp_c)={vdd} v(xdut.cfm)=0 v(xdut.cfm_c)=0",
+        "",
+        "* Tight tolerances, as in the whole-circuit benches: with the defaults",
+        "* the kit flip-flops can latch the wrong level on a clock edge.",
+        ".option reltol=3e-4 chgtol=1e-16",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vsup) i(vhold) i(vwell) v(xdut.pump_en) v(vsrc)",
+        f"tran 2n {stop:g} 0 10n",
+        f"meas tran isup avg i(vsup) from={start:g} to={stop:g}",
+        f"meas tran isup1 avg i(vsup) from={start:g} to={middle:g}",
+        f"meas tran isup2 avg i(vsup) from={middle:g} to={stop:g}",
+        f"meas tran ihold avg i(vhold) from={start:g} to={stop:g}",
+        f"meas tran iwell avg i(vwell) from={start:g} to={stop:g}",
+        "meas tran en_max max v(xdut.pump_en)",
+        "meas tran supply avg v(vsrc)",
+        "let parked_na = -isup * 1e9",
+        "let parked_first_na = -isup1 * 1e9",
+        "let parked_last_na = -isup2 * 1e9",
+        "let leak_na = ihold * 1e9",
+        "let well_na = -iwell * 1e9",
+        "let pump_en_max = en_max / supply",
+        'echo "parked_na = $&parked_na"',
+        'echo "parked_first_na = $&parked_first_na"',
+        'echo "parked_last_na = $&parked_last_na"',
+        'echo "leak_na = $&leak_na"',
+        'echo "well_na = $&well_na"',
+        'echo "pump_en_max = $&pump_en_max"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(deck)
