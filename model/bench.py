@@ -4,11 +4,6 @@
 #------------------------------------------------------------
 """Command bench of the behavioural model.
 
-Runs the block decks and the load deck at the corner that signoff sets,
-solves the model from the block parameters, and prints agree_mv, the
-distance of the model's VOUT at 40 uA from the transistors'. Every
-parameter, sweep and figure goes to model_params.json in SIGNOFF_DIR.
-
 Usage: python3 -m model.bench   (from the project root, under signoff)
 """
 import json
@@ -20,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, netlists
+from model.burst import Burst
 from model.measure import MeasureError, log_failures, parse_figures, require
 from model.pump import Pump
 
@@ -29,6 +25,11 @@ ROOT = Path(__file__).resolve().parent.parent
 LOAD_SWEEP = np.linspace(0.0, 80e-6, 17)
 SUPPLY_SWEEP = np.linspace(1.62, 1.98, 10)
 CLOCK_SWEEP = np.geomspace(0.25e6, 4e6, 13)
+BURST_STEPS = 20
+
+# load of the burst deck, against which the burst model is compared
+BURST_LOAD = 2e-6
+BURST_LOAD_SPICE = "2u"
 
 
 class SimulationError(Exception):
@@ -95,7 +96,31 @@ def main():
     env = environment()
     folder, header, cells, vdd = env["folder"], env["header"], env["cells"], env["vdd"]
     conditions = netlists.load_conditions(ROOT)
+    top = write(folder, "wilvane_top.spice", netlists.top_copy(ROOT))
 
+    # The burst deck is the longest run, so it starts first and runs beside
+    # the block decks and the load deck, never more than two at a time.
+    burst_deck = write(folder, "burst.sp", netlists.bench_copy(
+        ROOT, "burst.sp", header, cells, top, {"iload": BURST_LOAD_SPICE}))
+    beside = start(burst_deck, folder)
+    try:
+        figures, record = serial_runs(env, conditions, top)
+    except BaseException:
+        beside[0].kill()
+        beside[0].wait()
+        beside[1].close()
+        raise
+    text, cpu_burst = finish(*beside)
+    burst_bench(record, figures, parse_figures(text), cpu_burst)
+
+    write(folder, "model_params.json", json.dumps(record, indent=1) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def serial_runs(env, conditions, top):
+    """Block decks, model and load deck, one run at a time."""
+    folder, header, cells, vdd = env["folder"], env["header"], env["cells"], env["vdd"]
     grid = blocks.grid_points()
     static_deck, _ = netlists.static_deck(ROOT, header, cells, grid,
                                           str(folder / "static_{index}.txt"))
@@ -113,6 +138,15 @@ def main():
         [folder / f"clocked_{index}.txt" for index in range(len(grid))],
         folder / "capacitance.txt", conditions, vdd, conditions["iload"])
 
+    # detector alone, then the park at the middle of its band
+    text, cpu_det = run(write(folder, "det.sp", netlists.bench_copy(ROOT, "det.sp", header, cells)),
+                        folder)
+    detector = blocks.detector(parse_figures(text))
+    vpark = -(detector["stop_ratio"] + detector["start_ratio"]) / 2 * vdd
+    text, cpu_parked = run(write(folder, "parked.sp",
+                                 netlists.parked_deck(ROOT, header, cells, vpark)), folder)
+    parked = blocks.parked(parse_figures(text))
+
     # model
     pump = Pump(parameters)
     point = pump.operating_point()
@@ -121,26 +155,33 @@ def main():
         "supply": pump.sweep("vdd", SUPPLY_SWEEP),
         "clock": pump.sweep("f", CLOCK_SWEEP),
     }
+    burst = Burst(pump, detector, parked)
+    loads = np.union1d(np.linspace(0.0, burst.i_boundary, BURST_STEPS + 1), [BURST_LOAD])
+    sweeps["burst"] = burst.sweep(loads)
+    sweeps["continuous_light"] = [{**point_at, "supply": point_at["iload"] + point_at["iq"]}
+                                  for point_at in pump.sweep("i_load", loads)]
+    idle = sweeps["burst"][0]
+    loaded = next(point_at for point_at in sweeps["burst"] if point_at["iload"] == BURST_LOAD)
+    if idle["mode"] != "burst" or loaded["mode"] != "burst":
+        raise MeasureError("the model forms no burst period at no load or at "
+                           f"{BURST_LOAD * 1e6:g} uA")
 
     # whole circuit: the load deck on the corner's cells
-    # It runs after the block decks, so the bench keeps to one core while
-    # the start-up runs of the other corners share the machine.
-    top = write(folder, "wilvane_top.spice", netlists.top_copy(ROOT))
     load_deck = write(folder, "load.sp", netlists.load_deck(ROOT, header, cells, top))
     text, cpu_whole = run(load_deck, folder)
     vout_tr, ripple_tr, eff_tr = require(parse_figures(text), ("vout", "ripple_mv", "eff_pct"))
 
     source = env["source"]
     agree_mv = abs(point["vout"] - vout_tr) * 1e3
-    idle = pump.operating_point(i_load=0.0)
+    continuous_idle = pump.operating_point(i_load=0.0)
     figures = {
         "agree_mv": agree_mv,
         "vout_model": point["vout"],
         f"vout_{source}": vout_tr,
-        "vnl_model": idle["vout"],
-        "ratio_model": -idle["vout"] / vdd,
+        "vnl_model": continuous_idle["vout"],
+        "ratio_model": -continuous_idle["vout"] / vdd,
         "rout_kohm": point["rout"] / 1e3,
-        "rout_drop_kohm": (point["vout"] - idle["vout"]) / point["iload"] / 1e3,
+        "rout_drop_kohm": (point["vout"] - continuous_idle["vout"]) / point["iload"] / 1e3,
         "ripple_mv": point["ripple"] * 1e3,
         f"ripple_{source}_mv": ripple_tr,
         "eff_pct": point["eff"],
@@ -148,17 +189,53 @@ def main():
         "iq_ua": point["iq"] * 1e6,
         "cfly_pf": parameters["cfly"] * 1e12,
         "phase_gap_ns": float(np.min(parameters["dead"])) * 1e9,
+        "burst_idd_ua": idle["supply"] * 1e6,
+        "burst_period_us": idle["period"] * 1e6,
+        "burst_ripple_mv": idle["ripple"] * 1e3,
+        "burst_ratio": idle["ratio"],
+        "burst_cycles": idle["cycles"],
+        "model_2u_idd_ua": loaded["supply"] * 1e6,
+        "model_2u_period_us": loaded["period"] * 1e6,
+        "model_2u_ripple_mv": loaded["ripple"] * 1e3,
+        "model_2u_ratio": loaded["ratio"],
+        "model_2u_cycles": loaded["cycles"],
+        "boundary_ua": burst.i_boundary * 1e6,
+        "det_stop_ratio": detector["stop_ratio"],
+        "det_start_ratio": detector["start_ratio"],
+        "det_delay_stop_us": detector["delay_stop"] * 1e6,
+        "det_delay_start_us": detector["delay_start"] * 1e6,
+        "det_idd_na": detector["supply"] * 1e9,
+        "det_divider_na": detector["divider"] * 1e9,
+        "parked_na": parked["supply"] * 1e9,
+        "parked_leak_na": parked["leak"] * 1e9,
+        "parked_well_na": parked["well"] * 1e9,
+        "burst_ct_pf": burst.ct * 1e12,
+        "burst_rout_kohm": burst.r_out / 1e3,
+        "burst_qo_pc": burst.q_o * 1e12,
         "cpu_blocks_s": cpu_blocks,
+        "cpu_det_s": cpu_det,
+        "cpu_parked_s": cpu_parked,
         "cpu_whole_s": cpu_whole,
     }
     record = {
         "corner": env["corner"], "vdd": vdd, "transistors": source,
         "figures": figures, "parameters": parameters, "operating_point": point,
+        "detector": detector, "parked": parked, "burst": burst.parameters(),
         "sweeps": sweeps,
     }
-    write(folder, "model_params.json", json.dumps(record, indent=1) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures, record
+
+
+def burst_bench(record, figures, bench, cpu_burst):
+    """The burst deck's figures at 2 uA, and the model's distance from them."""
+    idd = require(bench, ("idd_ua",))[0]
+    if not idd > 0:
+        raise MeasureError(f"the burst deck's supply current reads {idd:.4g} uA")
+    for name, value in bench.items():
+        figures[f"bench_2u_{name}"] = value
+    figures["burst_agree_pct"] = 100 * abs(figures["model_2u_idd_ua"] - idd) / idd
+    figures["cpu_burst_s"] = cpu_burst
+    record["bench_2u"] = bench
 
 
 if __name__ == "__main__":
