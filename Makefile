@@ -80,10 +80,12 @@ logic: seq
 flow:
 	flow/wv_seq.sh
 
-# model curves, start-up and burst plots, from the last `make test`
+# model curves, start-up and burst plots, from the last `make test` and
+# the last `make burst-noload` (NOLOAD_RUN names it)
 curves:
 	python3 -m model.curves --runs build/signoff/wilvane/spec/model \
-	  --values build/signoff/wilvane/spec/values.csv --out doc
+	  --values build/signoff/wilvane/spec/values.csv --out doc --run "$(RUN)" \
+	  --noload build/burst_noload/spec/burst --noload-run "$(NOLOAD_RUN)"
 	python3 scripts/startup_plot.py --build build/signoff/wilvane/spec/startup \
 	  --out doc/startup.png --run "$(RUN)"
 	python3 scripts/burst_plot.py --wave build/signoff/wilvane/spec/burst/tt/burst_wave.txt \

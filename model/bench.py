@@ -156,7 +156,8 @@ def serial_runs(env, conditions, top):
         "clock": pump.sweep("f", CLOCK_SWEEP),
     }
     burst = Burst(pump, detector, parked)
-    loads = np.union1d(np.linspace(0.0, burst.i_boundary, BURST_STEPS + 1), [BURST_LOAD])
+    loads = np.union1d(np.linspace(0.0, burst.i_boundary, BURST_STEPS + 1),
+                       [*np.geomspace(burst.i_boundary / 400, burst.i_boundary / 20, 6), BURST_LOAD])
     sweeps["burst"] = burst.sweep(loads)
     sweeps["continuous_light"] = [{**point_at, "supply": point_at["iload"] + point_at["iq"]}
                                   for point_at in pump.sweep("i_load", loads)]

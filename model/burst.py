@@ -61,18 +61,18 @@ def run(clock, stop, start, delay_stop, delay_start, ct, current, charge, cycle_
     """Bursts from a start parked at the restart threshold on a rising edge.
 
     stop and start are the thresholds as magnitudes of VOUT, current the
-    drain on Ct. charge(m) is the charge that one phase B lands on Ct and
-    cycle_supply(m) what that cycle draws from VDD beyond the parked
-    current, at the cycle's mean magnitude m. Returns each burst's first
-    phase B, cycle count, supply charge, magnitude before its first step
-    and deepest magnitude, with the magnitude before the first step of the
+    drain on Ct. charge(m) is the charge that one phase B lands on Ct from
+    a magnitude m before it, and cycle_supply(m) what that cycle draws
+    from VDD beyond the parked current. Returns each burst's first phase
+    B, cycle count, supply charge, magnitude before its first step and
+    deepest magnitude, with the magnitude before the first step of the
     burst that follows the last; or the settled cycle when the pump never
     stops.
 
-    A cycle's output is taken as its mean, half a period's drain past the
-    step, in the charge and at the stop threshold. That is the output of
-    the continuous model, and a comparator slower than the ripple sees the
-    same, so the pump runs on every clock from the boundary load up.
+    The stop threshold is compared with the output's mean over the cycle
+    after a step, half a period's drain short of the step. A comparator
+    slower than the ripple sees that mean, so the pump runs on every clock
+    from the boundary load up.
     """
     if not stop > start:
         raise BurstError(f"the stop threshold {stop:g} V is not beyond the start one {start:g} V")
@@ -98,11 +98,10 @@ def run(clock, stop, start, delay_stop, delay_start, ct, current, charge, cycle_
                 bursts.append({"start": time, "cycles": 0, "charge": 0.0, "low": out.m,
                                "high": out.m})
             burst = bursts[-1]
-            level = out.m + half_drain
             if burst["cycles"] >= MAX_BURST:
-                return {"continuous": True, "m": level, "charge": cycle_supply(level)}
-            burst["charge"] += cycle_supply(level)
-            out.m += charge(level) / ct
+                return {"continuous": True, "m": out.m, "charge": cycle_supply(out.m)}
+            burst["charge"] += cycle_supply(out.m)
+            out.m += charge(out.m) / ct
             burst["cycles"] += 1
             burst["high"] = max(burst["high"], out.m)
             if out.det and out.pending is None and out.m - half_drain >= stop:
@@ -165,13 +164,9 @@ class Burst:
         self.i_leak = parked["leak"]
         self.i_parked = parked["supply"] + detector["supply"]
 
-        idle = pump.operating_point(i_load=0.0)
-        self.v_nl = -idle["vout"]
-        if not self.v_nl > self.stop:
-            raise BurstError(f"the no-load output {self.v_nl:.4g} V never reaches the stop "
-                             f"threshold {self.stop:.4g} V")
         self.i_boundary = self.boundary()
-        self.r_out = (self.v_nl - self.stop) / self.i_boundary
+        self.v_nl = self.phase_end(0.0)
+        self.r_out = (self.v_nl - self.phase_end(self.i_boundary)) / self.i_boundary
 
         # Ct, dead time and overhead at the middle of the band
         middle = (self.stop + self.start) / 2
@@ -183,11 +178,20 @@ class Burst:
                    + pump.vdd_current(self.vdd, middle, self.clock))
         self.q_o = (running - self.i_static) / self.clock + pump.cbp * self.vdd
 
+    def phase_end(self, i_load):
+        """Magnitude of VOUT at the end of phase B in the continuous model."""
+        point = self.pump.operating_point(i_load=i_load)
+        w_end = self.vdd - point["r_pump"] * (i_load + point["i_vneg"])
+        return w_end - i_load * point["r_bulk"]
+
     def boundary(self):
         """Load at which the continuous output reaches the stop threshold."""
         def gap(i_load):
             return -self.pump.operating_point(i_load=i_load)["vout"] - self.stop
 
+        if not gap(0.0) > 0:
+            raise BurstError("the no-load output never reaches the stop threshold "
+                             f"{self.stop:.4g} V")
         high = 1e-6
         while gap(high) > 0:
             high *= 2
@@ -195,16 +199,23 @@ class Burst:
                 raise BurstError("no load up to 1 mA brings the output to the stop threshold")
         return brentq(gap, 0.0, high, xtol=1e-10)
 
-    def charge(self, m):
-        """Charge per cycle that the continuous model gives the load at magnitude m."""
-        return (self.v_nl - m) / (self.r_out * self.clock)
+    def step(self, m):
+        """Phase B from a magnitude m: the charge on Ct and the one the load gets.
+
+        The continuous model gives (V_nl - |VOUT|) / (R_out f) at the output
+        that the phase leaves, so that charge is solved for with the drain's
+        share of the cycle landing on Ct as well.
+        """
+        conductance = 1.0 / (self.r_out * self.clock)
+        drain = (self.i_div + self.i_leak) / self.clock
+        rise = (conductance * (self.v_nl - m) + drain) / (self.ct + conductance)
+        return self.ct * rise, conductance * (self.v_nl - m - rise)
 
     def at(self, i_load):
-        drain = (self.i_div + self.i_leak) / self.clock
         result = run(self.clock, self.stop, self.start, self.delay_stop, self.delay_start,
                      self.ct, i_load + self.i_div + self.i_leak,
-                     lambda m: self.charge(m) + drain,
-                     lambda m: self.charge(m) + self.q_o, self.dead)
+                     lambda m: self.step(m)[0],
+                     lambda m: self.step(m)[1] + self.q_o, self.dead)
         point = figures(result, self.clock, self.i_parked)
         if point["mode"] == "continuous":
             continuous = self.pump.operating_point(i_load=i_load)

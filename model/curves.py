@@ -2,13 +2,10 @@
 #------------------------------------------------------------
 # curves.py   Model curves with the transistor points
 #------------------------------------------------------------
-"""Plot VOUT, ripple and efficiency against load, supply and clock.
-
-Reads model_params.json of every corner from the model bench's run
-folders and the transistor figures from signoff's values.csv, and writes
-doc/curve_load.png, doc/curve_supply.png and doc/curve_clock.png.
+"""Plot VOUT, ripple, efficiency and supply current against load, supply and clock.
 
 Usage: python3 -m model.curves [--runs DIR ...] [--values CSV] [--out DIR]
+                               [--run NAME] [--noload DIR --noload-run NAME]
 """
 import argparse
 import json
@@ -22,11 +19,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import FixedFormatter, FixedLocator, NullLocator  # noqa: E402
 
-from model.measure import MeasureError, read_values  # noqa: E402
+from model.measure import MeasureError, parse_figures, read_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/wilvane/spec/model"
 VALUES = ROOT / "build/signoff/wilvane/spec/values.csv"
+NOLOAD = ROOT / "build/burst_noload/spec/burst"
 LIMITS = ROOT / "signoff/wilvane.limits.toml"
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 
@@ -138,14 +136,14 @@ def operating_points(panels, runs, table, x_of_run):
             points(panels[2], name, [x], [efficiency], SIGNOFF_LABEL, "s")
 
 
-def finish(figure, panels, path):
+def finish(figure, panels, path, columns=3, bottom=0.1):
     legend = {}
     for panel in panels:
         for handle, label in zip(*panel.get_legend_handles_labels()):
             legend.setdefault(label, handle)
-    figure.legend(list(legend.values()), list(legend), fontsize=6, ncol=3,
+    figure.legend(list(legend.values()), list(legend), fontsize=6, ncol=columns,
                   loc="lower center", frameon=False)
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(path, dpi=110)
     plt.close(figure)
 
@@ -185,6 +183,72 @@ def clock_curve(runs, table, out):
 
 
 #------------------------------------------------------------
+# Burst mode
+#------------------------------------------------------------
+def noload_runs(folder, names):
+    """Supply current of the burst bench at no load, one run a corner."""
+    found = {}
+    for name in names:
+        logs = sorted(Path(folder).glob(f"{name}*/run.log"))
+        if len(logs) != 1:
+            raise InputError(f"{len(logs)} burst runs at no load for corner {name} under "
+                             f"{folder}, not one (make burst-noload writes them)")
+        try:
+            figures = parse_figures(logs[0].read_text(errors="replace"))
+        except MeasureError as error:
+            raise InputError(f"{logs[0]}: {error}") from None
+        if "idd_ua" not in figures:
+            raise InputError(f"{logs[0]} has no idd_ua")
+        found[name] = figures["idd_ua"]
+    return found
+
+
+def burst_curve(runs, table, noload, out, run_name, noload_name):
+    """Supply current against load up to the boundary, both modes."""
+    for name, run in runs.items():
+        for key in ("burst", "continuous_light"):
+            if key not in run["sweeps"]:
+                raise InputError(f"the model run of {name} has no {key} sweep")
+        if "bench_2u_idd_ua" not in run["figures"]:
+            raise InputError(f"the model run of {name} has no bench_2u_idd_ua")
+    figure, panel = plt.subplots(figsize=(5.6, 5.2))
+    sources = {run["transistors"] for run in runs.values()}
+    lines = ["Supply current against load, each corner's own supply, 1 MHz",
+             f"circles: burst deck at 2 uA, {', '.join(sorted(sources))} core, model bench"
+             f"{' of ' + run_name if run_name else ''}"]
+    if noload is not None:
+        lines.append("squares: burst deck at no load, make burst-noload"
+                     f"{' of ' + noload_name if noload_name else ''}")
+    if any(("noload_idd", name, None) in table for name in runs):
+        lines.append(f"triangles: noload bench with BURST low, sign-off"
+                     f"{' of ' + run_name if run_name else ''}")
+    figure.suptitle("\n".join(lines), fontsize=7)
+    for name, run in runs.items():
+        colour = COLOURS.get(name)
+        burst = run["sweeps"]["burst"]
+        continuous = run["sweeps"]["continuous_light"]
+        panel.plot([point["iload"] * 1e6 for point in burst],
+                   [point["supply"] * 1e6 for point in burst], color=colour, linewidth=1.2,
+                   label=f"{name} model, burst mode")
+        panel.plot([point["iload"] * 1e6 for point in continuous],
+                   [point["supply"] * 1e6 for point in continuous], color=colour,
+                   linewidth=1.0, linestyle="--", label=f"{name} model, continuous")
+        points(panel, name, [2.0], [run["figures"]["bench_2u_idd_ua"]], "burst deck, 2 uA",
+               "o")
+        if noload is not None:
+            points(panel, name, [0.0], [noload[name]], "burst deck, no load", "s")
+        if ("noload_idd", name, None) in table:
+            current, _ = value(table, "noload_idd", name)
+            points(panel, name, [0.0], [current], "noload bench", "^")
+    panel.set_yscale("log")
+    panel.set_xlabel("load current (uA)", fontsize=8)
+    panel.set_ylabel("supply current (uA)", fontsize=8)
+    panel.grid(True, which="both", linewidth=0.4)
+    panel.tick_params(labelsize=7)
+    finish(figure, [panel], out / "burst_supply.png", columns=3, bottom=0.12)
+
+
+#------------------------------------------------------------
 # Main
 #------------------------------------------------------------
 def main():
@@ -193,14 +257,19 @@ def main():
                         help="folders that hold CORNER/model_params.json")
     parser.add_argument("--values", type=Path, default=VALUES, help="signoff's values.csv")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs")
+    parser.add_argument("--run", default="", help="the run that made the model folders")
+    parser.add_argument("--noload", type=Path, help="folder of the burst bench at no load")
+    parser.add_argument("--noload-run", default="", help="the run that made that folder")
     options = parser.parse_args()
     try:
         runs = model_runs(options.runs, corners())
         table = transistor_values(options.values)
+        noload = None if options.noload is None else noload_runs(options.noload, list(runs))
         options.out.mkdir(parents=True, exist_ok=True)
         load_curve(runs, table, options.out)
         supply_curve(runs, table, options.out)
         clock_curve(runs, table, options.out)
+        burst_curve(runs, table, noload, options.out, options.run, options.noload_run)
     except InputError as error:
         sys.exit(f"error: {error}")
 

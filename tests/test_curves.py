@@ -61,3 +61,46 @@ def test_pictures_are_written(runs, tmp_path):
     curves.clock_curve(found, table, out)
     for name in ("curve_load.png", "curve_supply.png", "curve_clock.png"):
         assert (out / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+#------------------------------------------------------------
+# Burst mode
+#------------------------------------------------------------
+@pytest.fixture()
+def burst_runs(runs):
+    from model.burst import Burst
+    from test_burst import DETECTOR
+
+    burst = Burst(Pump(parameters(vneg_per_cycle=3e-12)), DETECTOR,
+                  {"supply": 0.2e-6, "leak": 0.01e-6, "well": 0.0})
+    loads = [0.0, 2e-6, burst.i_boundary]
+    for name in ("tt", "ss_cold", "ff_hot"):
+        path = runs / name / "model_params.json"
+        record = json.loads(path.read_text())
+        record["sweeps"]["burst"] = burst.sweep(loads)
+        record["sweeps"]["continuous_light"] = [
+            {**point, "supply": point["iload"] + point["iq"]}
+            for point in burst.pump.sweep("i_load", loads)]
+        record["figures"]["bench_2u_idd_ua"] = 4.1
+        path.write_text(json.dumps(record))
+    return runs
+
+
+def test_burst_picture_is_written(burst_runs, tmp_path):
+    found = curves.model_runs([burst_runs], ["tt", "ss_cold", "ff_hot"])
+    table = curves.transistor_values(CASES / "values.csv")
+    noload = {"tt": 0.655, "ss_cold": 0.496, "ff_hot": 2.20}
+    curves.burst_curve(found, table, noload, tmp_path, "ci-run", "noload-run")
+    assert (tmp_path / "burst_supply.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_a_burst_picture_without_its_sweep_raises(runs, tmp_path):
+    found = curves.model_runs([runs], ["tt", "ss_cold", "ff_hot"])
+    table = curves.transistor_values(CASES / "values.csv")
+    with pytest.raises(curves.InputError, match="burst sweep"):
+        curves.burst_curve(found, table, None, tmp_path, "", "")
+
+
+def test_missing_noload_runs_raise(tmp_path):
+    with pytest.raises(curves.InputError, match="burst-noload"):
+        curves.noload_runs(tmp_path, ["tt"])
