@@ -4,7 +4,7 @@
 """Burst mode, worked clock period by clock period.
 
 The output is followed as its magnitude m = -VOUT. Rising edges of CLK
-fall at whole periods and falling edges half a period later. pump_en is
+come at whole periods and falling edges half a period later. pump_en is
 the level of DET at each falling edge, and with pump_en high the next
 rising edge starts a phase B, which lands its charge on Ct a dead time
 after the edge. Between phase B steps m falls at the parked slope
