@@ -6,14 +6,16 @@
 
 Usage: crossings.py [OUT]   (default build/crossings)
 """
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from kit_cards import KIT, SPICEINIT, header  # noqa: E402
+
 MINUTES = 5
 
 #------------------------------------------------------------
@@ -71,7 +73,6 @@ DECKS = {
     "mim_cap":     "benches/blocks/mim_cap.sp",
     "vneg_step":   "benches/vneg_step.sp",
 }
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"^(error|Error)\b|cannot open|failed to|Too (few|many) parameters")
 
@@ -79,31 +80,6 @@ ERROR = re.compile(r"^(error|Error)\b|cannot open|failed to|Too (few|many) param
 #------------------------------------------------------------
 # Deck assembly
 #------------------------------------------------------------
-def header(process, temp, vdd, res, cap):
-    """Model cards of one crossing, as the kit's .lib sections load them."""
-    rescap = {"nom": "typical"}.get(res, res), {"nom": "typical"}.get(cap, cap)
-    if (res == "nom") != (cap == "nom"):
-        raise ValueError(f"the kit has no passive corner res {res} with cap {cap}")
-    pieces = [f"continuous/parameters_fet_{process}.spice",
-              f"continuous/parameters_res_{res}.spice",
-              f"continuous/parameters_cap_{cap}.spice"]
-    pieces += [f"continuous/models_{part}.spice"
-               for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    pieces += [f"corners/{process}.spice",
-               f"corners/{process}/specialized_cells.spice",
-               f"rescap/res_{rescap[0]}__cap_{rescap[1]}.spice",
-               f"rescap/res_{rescap[0]}__cap_{rescap[1]}__lin.spice"]
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for piece in pieces:
-        path = KIT / piece
-        if not path.is_file():
-            raise FileNotFoundError(f"kit file {path} is missing")
-        lines.append(f".include {path}")
-    lines += [".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
-
-
 def expand(path, seen=None):
     """A project file with its project includes written out in place, each once."""
     seen = set() if seen is None else seen
