@@ -8,7 +8,7 @@ LEAVES     := wv_pump wv_drvp wv_ls wv_drvn wv_bulk wv_cfly wv_cout wv_det
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 SEQ        := build/seq/wv_seq_gates.v build/seq/wv_seq.spice build/seq/wv_seq_run.ic build/seq/wv_seq_burst.ic
 MODELS     := build/models/wv_pw2dn.spice
-DET_IC     := $(patsubst %,build/det/wv_det_%.ic,startup noload load burst)
+DET_IC     := $(patsubst %,build/det/wv_det_%.ic,startup noload load burst fall)
 LAYOUT     := build/layout/wv_core.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

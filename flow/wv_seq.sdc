@@ -38,9 +38,10 @@ set_max_delay 5.0 -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
 # Burst mode inputs
-# BURST and DET are asynchronous to CLK. BURST passes a two-stage
-# synchroniser, and DET is sampled once by the falling-edge pump enable
-# flop, which only the clock gate of the positive driver reads. As for
-# RST_N, the input delay only makes their paths timed, with no hold check.
-set_input_delay 0.0 -clock CLK [get_ports {BURST DET}]
-set_false_path -hold -from [get_ports {BURST DET}]
+# BURST, DET and DEEP are asynchronous to CLK. BURST passes a two-stage
+# synchroniser, and DET and DEEP are sampled once by the falling-edge pump
+# enable flop, which only the clock gate of the positive driver reads. As
+# for RST_N, the input delay only makes their paths timed, with no hold
+# check.
+set_input_delay 0.0 -clock CLK [get_ports {BURST DET DEEP}]
+set_false_path -hold -from [get_ports {BURST DET DEEP}]

@@ -13,11 +13,12 @@
 .subckt wilvane VDD GND CLK RST_N BURST READY VOUT
 
 * sequencer, kit cells
-xseq   CLK RST_N BURST det pump_en hold weak strong READY VDD GND   wv_seq
+xseq   CLK RST_N BURST det deep pump_en hold weak strong READY VDD GND   wv_seq
 
 * level detector of burst mode
-xdet   VOUT det_d VDD GND   wv_det
+xdet   VOUT det_d deep_d VDD GND   wv_det
 xwdt   det_d det GND   wv_wire r=20 c=20f
+xwdp   deep_d deep GND  wv_wire r=20 c=20f
 
 * level shifters to VNEG
 xlspa  pa     ina     ina_b     VDD GND vneg   wv_ls

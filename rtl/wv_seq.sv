@@ -7,6 +7,7 @@ module wv_seq (
     input  logic RST_N,
     input  logic BURST,
     input  logic DET,
+    input  logic DEEP,
     output logic PUMP_EN,
     output logic HOLD,
     output logic WEAK,
@@ -88,13 +89,15 @@ module wv_seq (
     // Pump enable
     // The register runs on the falling edge, so PUMP_EN changes only while
     // CLK is low and the clock gate of the positive driver never passes a
-    // shortened high phase. DET is sampled here with no synchroniser. The
-    // clock gate ignores its enable while CLK is low, so a metastable
-    // PUMP_EN has half a period to settle before it is used.
+    // shortened high phase. DET and DEEP are sampled here with no
+    // synchroniser. The clock gate ignores its enable while CLK is low, so a
+    // metastable PUMP_EN has half a period to settle before it is used.
+    // DEEP runs the pump after a supply fall has carried VOUT past -VDD,
+    // since the inverter then carries charge back out of VOUT.
     always_comb begin
         case (state)
             ST_CHARGE, ST_GAP, ST_WEAK: pump_next = 1'b1;
-            ST_RUN:                     pump_next = !burst_on || DET;
+            ST_RUN:                     pump_next = !burst_on || DET || DEEP;
             default:                    pump_next = 1'b0;
         endcase
     end

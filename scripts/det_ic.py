@@ -20,11 +20,17 @@ CASE = "wv_det_case"
 # Starting output of each whole-circuit deck that starts with uic, and the
 # DET level it holds. Each file compares the deck's vstart with its own, so
 # a deck whose start has moved stops instead of starting from a wrong point.
+# Starts that share a file are told apart by vstart, for a deck whose cases
+# start at different levels.
 STARTS = [
     {"name": "startup", "vout": lambda vdd: 0.0,             "spice": "0",              "det": 1},
     {"name": "noload",  "vout": lambda vdd: -0.96 * vdd,     "spice": "-0.96 * vdd",    "det": 0},
     {"name": "load",    "vout": lambda vdd: -(vdd - 0.22),   "spice": "-(vdd - 0.22)",  "det": 1},
     {"name": "burst",   "vout": lambda vdd: -0.9165 * vdd,   "spice": "-0.9165 * vdd",  "det": 1},
+    {"name": "fall",    "vout": lambda vdd: -0.987 * vdd,    "spice": "-0.987 * vdd",   "det": 0,
+     "deep": 0, "file": "fall"},
+    {"name": "fall_edge", "vout": lambda vdd: -0.95 * vdd,   "spice": "-0.95 * vdd",    "det": 0,
+     "deep": 0, "file": "fall"},
 ]
 
 # kit parameters that tell the corners apart inside a deck
@@ -253,13 +259,16 @@ def node_values(listing, instance, nodes, roles, prefix):
 
 
 def check_det(listing, roles, start, vdd):
-    det = next((net for port, (net, bench) in roles.items() if port == "det"), None)
-    if det is None or det not in listing:
-        raise DetIcError(f"no DET level in the operating point of start {start['name']}")
-    level = 1 if listing[det] > vdd / 2 else 0
-    if level != start["det"]:
-        raise DetIcError(f"DET is {level} at start {start['name']} and {vdd} V, where the deck "
-                         f"expects {start['det']}")
+    for port in ("det", "deep"):
+        if port not in start:
+            continue
+        net = next((net for name, (net, bench) in roles.items() if name == port), None)
+        if net is None or net not in listing:
+            raise DetIcError(f"no {port.upper()} level in the operating point of start {start['name']}")
+        level = 1 if listing[net] > vdd / 2 else 0
+        if level != start[port]:
+            raise DetIcError(f"{port.upper()} is {level} at start {start['name']} and {vdd} V, where "
+                             f"the deck expects {start[port]}")
 
 
 #------------------------------------------------------------
@@ -267,33 +276,55 @@ def check_det(listing, roles, start, vdd):
 #------------------------------------------------------------
 def render(start, cases, keys):
     """One .ic file: cases is a list of (corner name, vdd, {bench node: volts})."""
-    name = f"{CELL}_{start['name']}.ic"
-    corners = list(dict.fromkeys(corner for corner, _, _ in cases))
-    supplies = sorted({vdd for _, vdd, _ in cases})
-    if len(cases) != len(corners) * len(supplies):
-        raise DetIcError(f"{name} needs every supply at every corner")
-    nodes = sorted(cases[0][2])
+    return render_group(start["name"], [start], {start["name"]: cases}, keys)
+
+
+def render_group(file, starts, cases, keys):
+    """One .ic file for one or more starts: cases maps each start's name to its cases."""
+    name = f"{CELL}_{file}.ic"
+    first = cases[starts[0]["name"]]
+    corners = list(dict.fromkeys(corner for corner, _, _ in first))
+    supplies = sorted({vdd for _, vdd, _ in first})
+    nodes = sorted(first[0][2])
     numbered = {}
-    for corner, vdd, values in cases:
-        if sorted(values) != nodes:
-            missing = sorted(set(nodes) ^ set(values))
-            raise DetIcError(f"nodes {', '.join(missing)} are not set at {corner}, {vdd} V")
-        numbered[corners.index(corner) * len(supplies) + supplies.index(vdd) + 1] = values
+    for index, start in enumerate(starts):
+        if len(cases[start["name"]]) != len(corners) * len(supplies):
+            raise DetIcError(f"{name} needs every supply at every corner")
+        for corner, vdd, values in cases[start["name"]]:
+            if corner not in corners or vdd not in supplies:
+                raise DetIcError(f"{name}: start {start['name']} has a case at {corner}, {vdd} V "
+                                 f"that the other starts lack")
+            if sorted(values) != nodes:
+                missing = sorted(set(nodes) ^ set(values))
+                raise DetIcError(f"nodes {', '.join(missing)} are not set at {corner}, {vdd} V")
+            number = (corners.index(corner) * len(supplies) + supplies.index(vdd)) * len(starts) + index + 1
+            numbered[number] = values
 
     corner_choices = " : ".join(
         f"abs({PROCESS_KEY} - {keys[corner][0]:.6g}) < 1e-12 && abs({RES_KEY} - {keys[corner][1]:.6g}) "
         f"< 1e-6 ? {number}" for number, corner in enumerate(corners, 1))
     supply_choices = " : ".join(f"abs(vdd - {vdd:.6g}) < 1e-6 ? {number}"
                                 for number, vdd in enumerate(supplies, 1))
-    lines = [f"* {name}   {CELL} at its operating point, {start['name']} start",
-             f"* VOUT = {start['spice']}, DET {start['det']}, corners "
-             + ", ".join(f"{number} {corner}" for number, corner in enumerate(corners, 1))
-             + ", supplies " + ", ".join(f"{number} {vdd:g} V" for number, vdd in enumerate(supplies, 1)),
+    start_choices = " : ".join(f"abs(vstart - ({start['spice']})) < 1e-6 ? {number}"
+                               for number, start in enumerate(starts, 1))
+    corner_list = (", corners " + ", ".join(f"{number} {corner}" for number, corner in enumerate(corners, 1))
+                   + ", supplies " + ", ".join(f"{number} {vdd:g} V" for number, vdd in enumerate(supplies, 1)))
+    if len(starts) == 1:
+        start = starts[0]
+        title = [f"* {name}   {CELL} at its operating point, {start['name']} start",
+                 f"* VOUT = {start['spice']}, DET {start['det']}" + corner_list]
+        case = f"({CASE}_corner - 1) * {len(supplies)} + {CASE}_supply"
+    else:
+        title = [f"* {name}   {CELL} at its operating point, {file} starts",
+                 "* starts " + ", ".join(f"{number} {start['name']} (VOUT = {start['spice']}, DET "
+                                         f"{start['det']})" for number, start in enumerate(starts, 1))
+                 + corner_list]
+        case = f"(({CASE}_corner - 1) * {len(supplies)} + {CASE}_supply - 1) * {len(starts)} + {CASE}_start"
+    lines = title + [
              f".param {CASE}_corner = {{{corner_choices} : 0}}",
              f".param {CASE}_supply = {{{supply_choices} : 0}}",
-             f".param {CASE}_start = {{abs(vstart - ({start['spice']})) < 1e-6 ? 1 : 0}}",
-             f".param {CASE} = {{{CASE}_corner * {CASE}_supply * {CASE}_start > 0 ? "
-             f"({CASE}_corner - 1) * {len(supplies)} + {CASE}_supply : 0}}",
+             f".param {CASE}_start = {{{start_choices} : 0}}",
+             f".param {CASE} = {{{CASE}_corner * {CASE}_supply * {CASE}_start > 0 ? {case} : 0}}",
              f".csparam {CASE} = {{{CASE}}}",
              ".control",
              f"if {CASE} = 0",
@@ -346,10 +377,13 @@ def generate(config, netlist, top_netlist, out, prefix):
                 check_det(listing, roles, start, vdd)
                 cases[start["name"]].append((corner["name"], vdd, node_values(listing, instance, nodes, roles, prefix)))
 
+    files = {}
     for start in STARTS:
-        name, text = render(start, cases[start["name"]], keys)
+        files.setdefault(start.get("file", start["name"]), []).append(start)
+    for file, starts in files.items():
+        name, text = render_group(file, starts, cases, keys)
         (Path(out) / name).write_text(text)
-        print(f"wrote {Path(out) / name} ({len(cases[start['name']])} cases, "
+        print(f"wrote {Path(out) / name} ({sum(len(cases[start['name']]) for start in starts)} cases, "
               f"{text.count('.ic ')} nodes)")
 
 

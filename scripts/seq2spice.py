@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-PORT_ORDER = ["CLK", "RST_N", "BURST", "DET", "PUMP_EN", "HOLD", "WEAK", "STRONG", "READY", "VDD", "GND"]
+PORT_ORDER = ["CLK", "RST_N", "BURST", "DET", "DEEP", "PUMP_EN", "HOLD", "WEAK", "STRONG", "READY", "VDD", "GND"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "GND", "VNB": "GND"}
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")

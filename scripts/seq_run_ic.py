@@ -31,13 +31,13 @@ STEADY_STATES = [
         "file":      "wv_seq_run.ic",
         "title":     "wv_seq in RUN, pumping on every clock",
         "registers": {"burst_sync": 0b00, "burst_on": 0, "PUMP_EN": 1},
-        "inputs":    {"BURST": 0, "DET": 1},
+        "inputs":    {"BURST": 0, "DET": 1, "DEEP": 0},
     },
     {
         "file":      "wv_seq_burst.ic",
         "title":     "wv_seq in RUN, burst mode, pump parked",
         "registers": {"burst_sync": 0b11, "burst_on": 1, "PUMP_EN": 0},
-        "inputs":    {"BURST": 1, "DET": 0},
+        "inputs":    {"BURST": 1, "DET": 0, "DEEP": 0},
     },
 ]
 

@@ -21,15 +21,16 @@ module wv_seq_reset_tb;
 
     // Copies of the sequencer
     // 0: clock running from the start, RST_N high, then low between edges,
-    //    BURST high and DET toggling throughout
-    // 1: clock stopped low, RST_N, BURST and DET unknown, then RST_N low
-    // 2: clock stopped high, RST_N, BURST and DET unknown, then RST_N low
-    // 3: clock undriven, RST_N, BURST and DET unknown, then RST_N low and
-    //    never released
+    //    BURST high and DET and DEEP toggling throughout
+    // 1: clock stopped low, RST_N, BURST, DET and DEEP unknown, then RST_N low
+    // 2: clock stopped high, RST_N, BURST, DET and DEEP unknown, then RST_N low
+    // 3: clock undriven, RST_N, BURST, DET and DEEP unknown, then RST_N low
+    //    and never released
     logic [COPIES-1:0] clk;
     logic [COPIES-1:0] rst_n;
     logic [COPIES-1:0] burst;
     logic [COPIES-1:0] det;
+    logic [COPIES-1:0] deep;
     wire  [COPIES-1:0] pump_en, hold, weak_on, strong_on, ready;
 
     bit   [COPIES-1:0] watched = 0;
@@ -44,6 +45,7 @@ module wv_seq_reset_tb;
             .RST_N   (rst_n[copy]),
             .BURST   (burst[copy]),
             .DET     (det[copy]),
+            .DEEP    (deep[copy]),
             .PUMP_EN (pump_en[copy]),
             .HOLD    (hold[copy]),
             .WEAK    (weak_on[copy]),
@@ -107,11 +109,18 @@ module wv_seq_reset_tb;
     end
 
     // Copy 0
-    // DET moves every 300 ns, so never on a clock edge.
+    // DET moves every 300 ns, so never on a clock edge, and DEEP 150 ns
+    // after each move of DET.
     initial begin
         burst[0] = 1'b1;
         det[0] = 1'b0;
         forever #(0.3 * PERIOD) det[0] = ~det[0];
+    end
+
+    initial begin
+        deep[0] = 1'b0;
+        #(0.15 * PERIOD);
+        forever #(0.3 * PERIOD) deep[0] = ~deep[0];
     end
 
     initial begin
@@ -123,8 +132,8 @@ module wv_seq_reset_tb;
 
     // Copies 1 to 3
     // Copies 1 and 2 are released with their clock still stopped, and their
-    // clock is started later to run the sequence through to RUN. BURST and
-    // DET become known at the release, copy 1 in a burst and copy 2 in
+    // clock is started later to run the sequence through to RUN. BURST, DET
+    // and DEEP become known at the release, copy 1 in a burst and copy 2 in
     // continuous mode. PUMP_EN and STRONG come straight from registers, so
     // they show that the registers start unknown.
     initial begin
@@ -134,6 +143,7 @@ module wv_seq_reset_tb;
         rst_n[3:1] = 'x;
         burst[3:1] = 'x;
         det[3:1] = 'x;
+        deep[3:1] = 'x;
         #(5.0);
         if (pump_en[3:1] !== 3'bxxx || strong_on[3:1] !== 3'bxxx) begin
             $display("registers did not start unknown, PUMP_EN %b STRONG %b",
@@ -145,6 +155,7 @@ module wv_seq_reset_tb;
         #(10.0 * PERIOD);
         burst[2:1] = 2'b01;
         det[2:1] = 2'b01;
+        deep[2:1] = 2'b10;
         rst_n[2:1] = '1;
         #(3.0 * PERIOD);
         fork

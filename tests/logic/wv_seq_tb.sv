@@ -40,6 +40,7 @@ module wv_seq_tb;
     logic RST_N;
     logic BURST;
     logic DET;
+    logic DEEP;
     wire  PUMP_EN, HOLD, WEAK, STRONG, READY;
     wire  [4:0] outputs = {PUMP_EN, HOLD, WEAK, STRONG, READY};
 
@@ -55,6 +56,7 @@ module wv_seq_tb;
         .RST_N   (RST_N),
         .BURST   (BURST),
         .DET     (DET),
+        .DEEP    (DEEP),
         .PUMP_EN (PUMP_EN),
         .HOLD    (HOLD),
         .WEAK    (WEAK),
@@ -124,7 +126,7 @@ module wv_seq_tb;
         else
             case (dut.state)
                 ST_CHARGE, ST_GAP, ST_WEAK: pump_model <= 1'b1;
-                ST_RUN:                     pump_model <= !burst_model[1] || DET;
+                ST_RUN:                     pump_model <= !burst_model[1] || DET || DEEP;
                 default:                    pump_model <= 1'b0;
             endcase
     end
@@ -189,8 +191,8 @@ module wv_seq_tb;
     // ------------------------------------------------------------------------
     // A cycle is a rising edge a quarter period in, a falling edge at three
     // quarters and a sample an eighth later, once PUMP_EN has taken the
-    // falling edge. RST_N, BURST and DET move only between cycles or, with
-    // the clock held high, at the half.
+    // falling edge. RST_N, BURST, DET and DEEP move only between cycles or,
+    // with the clock held high, at the half.
 
     task automatic clock_cycle(output logic [4:0] sample);
         #(QUARTER) CLK = 1'b1;
@@ -368,6 +370,7 @@ module wv_seq_tb;
         assert_reset(0, {label, ", preparation"});
         BURST = 1'b0;
         DET = 1'b1;
+        DEEP = 1'b0;
         release_reset();
         advance(RUN_FIRST + 1, label);
     endtask
@@ -382,16 +385,21 @@ module wv_seq_tb;
     endtask
 
     // One cycle in RUN with BURST synchronised. DET takes det_value at
-    // det_time into the cycle. PUMP_EN must hold its value up to the falling
-    // edge, then show DET as it was at that edge for the rest of the cycle.
-    task automatic det_cycle(input logic det_value, input real det_time, input string label);
+    // det_time into the cycle and DEEP takes deep_value at deep_time. PUMP_EN
+    // must hold its value up to the falling edge, then show DET or DEEP as
+    // they were at that edge for the rest of the cycle.
+    task automatic det_cycle(input logic det_value, input real det_time,
+                             input logic deep_value, input real deep_time, input string label);
         logic held;
         logic taken;
         logic det_at_edge;
+        logic deep_at_edge;
         held = PUMP_EN;
         det_at_edge = (det_time < 3.0 * QUARTER) ? det_value : DET;
+        deep_at_edge = (deep_time < 3.0 * QUARTER) ? deep_value : DEEP;
         fork
             #(det_time) DET = det_value;
+            #(deep_time) DEEP = deep_value;
             begin
                 #(QUARTER) CLK = 1'b1;
                 edges_since_release++;
@@ -403,9 +411,9 @@ module wv_seq_tb;
                 #(SETTLE) CLK = 1'b0;
                 #(SETTLE) taken = PUMP_EN;
                 checks++;
-                if (taken !== det_at_edge)
-                    fail($sformatf("%s: PUMP_EN %b after the falling edge, DET was %b", label,
-                                   taken, det_at_edge));
+                if (taken !== (det_at_edge || deep_at_edge))
+                    fail($sformatf("%s: PUMP_EN %b after the falling edge, DET was %b, DEEP %b",
+                                   label, taken, det_at_edge, deep_at_edge));
                 #(QUARTER - 2.0 * SETTLE);
                 checks++;
                 if (PUMP_EN !== taken || READY !== 1'b1)
@@ -415,17 +423,22 @@ module wv_seq_tb;
         join
     endtask
 
-    // BURST passes two rising edges, then PUMP_EN follows DET on every
-    // falling edge, including a DET edge just before it. Lowering BURST
-    // brings back PUMP_EN after the same two edges, whatever DET does.
+    // BURST passes two rising edges, then PUMP_EN follows DET or DEEP on
+    // every falling edge, including an edge of either just before or just
+    // after it. Lowering BURST brings back PUMP_EN after the same two edges,
+    // whatever DET and DEEP do.
     task automatic check_burst_run();
         localparam int PATTERN_CYCLES = 24;
         logic [PATTERN_CYCLES-1:0] pattern;
+        logic [PATTERN_CYCLES-1:0] deep_pattern;
         real  det_times [0:3];
+        real  deep_times [0:2];
         string label;
         label = "burst in RUN";
         pattern = 24'b1011_0010_1110_0100_0110_1001;
+        deep_pattern = 24'b0110_1100_0011_0101_1000_1110;
         det_times = '{2.0 * QUARTER, 3.0 * QUARTER - 10.0, 3.5 * QUARTER, 0.5 * QUARTER};
+        deep_times = '{3.0 * QUARTER - 5.0, 3.0 * QUARTER + 5.0, 1.5 * QUARTER};
 
         enter_run(label);
         DET = 1'b0;
@@ -436,36 +449,49 @@ module wv_seq_tb;
         cycles_then_pump(3, 1'b0, {label, ", parked"});
 
         for (int index = 0; index < PATTERN_CYCLES; index++)
-            det_cycle(pattern[index], det_times[index % 4],
-                      $sformatf("%s, DET cycle %0d", label, index));
+            det_cycle(pattern[index], det_times[index % 4], deep_pattern[index],
+                      deep_times[index % 3], $sformatf("%s, DET and DEEP cycle %0d", label, index));
 
         DET = 1'b0;
-        cycles_then_pump(1, 1'b0, {label, ", DET low"});
+        DEEP = 1'b0;
+        cycles_then_pump(1, 1'b0, {label, ", DET and DEEP low"});
         BURST = 1'b0;
         cycles_then_pump(1, 1'b0, {label, ", first edge after BURST fell"});
         cycles_then_pump(1, 1'b1, {label, ", second edge after BURST fell"});
         cycles_then_pump(3, 1'b1, {label, ", BURST low with DET low"});
+        DEEP = 1'b1;
+        cycles_then_pump(2, 1'b1, {label, ", BURST low with DEEP high"});
+        DEEP = 1'b0;
     endtask
 
     // With BURST high from before release, CHARGE, GAP and WEAK must run as
-    // in continuous mode while DET toggles, and RUN then parks the pump.
+    // in continuous mode while DET and DEEP toggle, and RUN then parks the
+    // pump.
     task automatic check_burst_start(input bit toggle, input string label);
         assert_reset(0, {label, ", preparation"});
         BURST = 1'b1;
         DET = 1'b0;
+        DEEP = 1'b0;
         fork
             check_sequence(0, OUT_PARKED, label);
             if (toggle) begin
                 // Every 300 ns keeps each move at least 50 ns from a clock
-                // edge, and DET is low again before the first falling edge
-                // in RUN.
+                // edge, and DET and DEEP are low again before the first
+                // falling edge in RUN. Every third move is DEEP's.
+                int moves;
+                moves = 0;
                 forever begin
                     #(0.3 * PERIOD);
                     if (dut.state === ST_RUN)
                         break;
-                    DET = !DET;
+                    if (moves % 3 == 2)
+                        DEEP = !DEEP;
+                    else
+                        DET = !DET;
+                    moves++;
                 end
                 DET = 1'b0;
+                DEEP = 1'b0;
             end
         join
     endtask
@@ -478,6 +504,7 @@ module wv_seq_tb;
         enter_run(label);
         BURST = 1'b1;
         DET = !parked;
+        DEEP = 1'b0;
         cycles_then_pump(3, !parked, label);
         assert_reset(mode, label);
         check_sequence(mode, parked ? OUT_PARKED : OUT_RUN, label);
@@ -507,6 +534,7 @@ module wv_seq_tb;
         CLK = 1'b0;
         BURST = 1'b0;
         DET = 1'b1;
+        DEEP = 1'b0;
 
         // Power-up with no clock
         // RST_N is low from the first nanosecond and the clock has not
@@ -563,7 +591,7 @@ module wv_seq_tb;
         cases_done++;
         check_burst_start(1'b0, "BURST high from release, DET low");
         cases_done++;
-        check_burst_start(1'b1, "BURST high from release, DET toggling");
+        check_burst_start(1'b1, "BURST high from release, DET and DEEP toggling");
         cases_done++;
         for (int mode = 0; mode < 3; mode++) begin
             check_burst_reset(mode, 1'b1);
