@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 # ngspice's rusage takes the analysis time from getrusage, so it is the
-# CPU time of the run, summed over every resume of the transient
+# CPU time of the run, summed over every resume of the transient. A reset
+# starts the count again, so a deck that runs several analyses prints
+# rusage after each, and the times are added.
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
 
 
@@ -23,7 +25,7 @@ def main():
              if (match := PATTERN.match(line.strip()))]
     if not times:
         sys.exit(f"error: {log} holds no analysis time; the deck must end with rusage time")
-    print(f"cpu_s = {times[-1]:.1f}")
+    print(f"cpu_s = {sum(times):.1f}")
 
 
 if __name__ == "__main__":

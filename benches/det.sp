@@ -38,8 +38,8 @@ vfast  fast_s 0      pwl(0 {vstart+0.06}
 + 96u     {vdeep-deep_step} 96.05u {vdeep+deep_step} 102u {vdeep+deep_step})
 
 * DEEP's point, a static sweep, since DEEP has no hysteresis
-.param deep_from = {-1.0 * vdd}
-.param deep_to   = {-1.05 * vdd}
+.param deep_from = {-0.95 * vdd}
+.param deep_to   = {-1.15 * vdd}
 .csparam deep_from_v = {deep_from}
 .csparam deep_to_v   = {deep_to}
 .csparam supply_v    = {vdd}
@@ -69,7 +69,7 @@ save v(vdd) v(vout) v(det) v(deep) i(vsup) i(vmeas) @r.xdut.xrdeeptail4.x0.rbody
 *------------------------------------------------------------
 * DEEP's point
 *------------------------------------------------------------
-dc vslow $&deep_from_v $&deep_to_v -0.2m
+dc vslow $&deep_from_v $&deep_to_v -0.5m
 let deep_half = supply_v / 2
 meas dc vout_deep find v(vout) when v(deep)=$&deep_half rise=1
 let deep_ratio = -vout_deep / supply_v

@@ -6,12 +6,14 @@
 .include ../build/seq/wv_seq_burst.ic
 .include ../build/det/wv_det_fall.ic
 
-* mode, start ratio, end supply, park before the fall and run after it
+* mode, start ratio, end supply, park before the fall, shortest and
+* longest run after it
 .param burst  = 1
 .param kstart = 0.987
 .param vend   = 1.62
 .param tpark  = 3u
 .param tafter = 12u
+.param tmax   = 30u
 .param tlead  = 50n
 .param tfall  = {tpark}
 .csparam burst_on = {burst}
@@ -19,6 +21,7 @@
 .csparam vdd_v    = {vdd}
 .csparam tpark_s  = {tpark}
 .csparam tafter_s = {tafter}
+.csparam tmax_s   = {tmax}
 .csparam tlead_s  = {tlead}
 
 * supply, 1 ohm and 10 nF, falling over 1 us from the corner's start
@@ -39,8 +42,9 @@ xdut   vdd 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=3.513e6 iload=0
 
 * Every case starts with the sequencer in RUN and parked in burst mode.
-* With BURST low the synchroniser clears within two clocks, so the pump
-* runs on every clock well before the fall.
+* With BURST low the synchroniser clears on the second rising edge, and
+* the pump runs on every clock from the third, before the fall. The start
+* is the pump's own no-load output, so that first cycle moves VOUT little.
 .param vstart = {-kstart * vdd}
 .ic v(vdd)={vdd} v(vsrc)={vdd} v(rst_n)={vdd} v(burst)={burst * vdd}
 .ic v(vout)={vstart} v(xdut.vneg)={vstart} v(xdut.vneg_c)={vstart}
@@ -76,6 +80,7 @@ if burst_on > 0.5
     echo "error: DEEP did not rise within 8 us of the fall"
     quit 1
   end
+  rusage time
   let delay = t_deep - tpark_s
   let edges = ceil((tpark_s + delay - 1.001u - tlead_s) / 1u)
   let t_fall = edges * 1u + 1.001u + tlead_s - delay
@@ -88,10 +93,37 @@ end
 *------------------------------------------------------------
 * Fall and recovery
 *------------------------------------------------------------
+* In burst mode the run goes on, a microsecond at a time, until PUMP_EN
+* has stayed low for 3 us, so the pump's return to park is seen at every
+* corner without a fixed long run.
 let t_stop = t_fall + tafter_s
+if burst_on > 0.5
+  let t_stop = t_fall + tmax_s
+end
+let t_check = t_fall + tafter_s
+stop when time > $&t_check
 tran 2n $&t_stop 0 10n uic
-let t_low = t_fall + 1u
+let done = 0
+while done < 0.5
+  let t_now = time[length(time) - 1]
+  let done = 1
+  if burst_on > 0.5
+    if t_now < 0.999 * t_stop
+      let t_from = t_now - 3u
+      meas tran en_tail max v(xdut.pump_en) from=$&t_from to=$&t_now
+      if en_tail >= 0.8
+        let done = 0
+        let t_check = t_now + 1u
+        delete all
+        stop when time > $&t_check
+        resume
+      end
+    end
+  end
+end
+let t_stop = time[length(time) - 1]
 let t_tail = t_stop - 3u
+let run_after_us = (t_stop - t_fall) * 1e6
 
 meas tran vout_start find v(vout) at=$&t_fall
 meas tran vmin min v(vout) from=$&t_fall to=$&t_stop
@@ -127,10 +159,16 @@ while index < length(enable)
   let index = index + 1
 end
 
+* one burst after the fall, then parked, or else the part oscillates
+if bursts > 1.5
+  let parks = 0
+end
+
 echo "vout_min = $&vout_min"
 echo "drop_mv = $&drop_mv"
 echo "coupling = $&coupling"
 echo "fall_start_us = $&fall_start_us"
+echo "run_after_us = $&run_after_us"
 echo "parked_before = $&parked_before"
 echo "parked_after = $&parked_after"
 echo "parks = $&parks"
@@ -144,6 +182,7 @@ if burst_on > 0.5
 end
 
 * back above -1.98 V for good, from the start of the fall
+rusage time
 if vout_end < -1.98
   echo "error: VOUT is still below -1.98 V at the end of the run"
 else
@@ -155,6 +194,5 @@ else
   end
   echo "recover_us = $&recover_us"
 end
-rusage time
 .endc
 .end

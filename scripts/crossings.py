@@ -64,6 +64,11 @@ BUDGETS = [
     ("vneg_step",   "flips",            "",    None,  0,     None),
     ("vneg_step",   "margin_min",       "V",   None,  None,  None),
     ("vneg_step",   "excursion_mv",     "mV",  None,  None,  None),
+    ("det_powerup", "deep_tail_na",     "nA",  None,  None,  None),
+    ("det_powerup", "deep_bias_us",     "us",  None,  None,  None),
+    ("det_powerup", "deep_valid_us",    "us",  None,  None,  None),
+    ("det_powerup", "deep_false_us",    "us",  None,  None,  None),
+    ("det_powerup", "det_bias_us",      "us",  None,  None,  None),
 ]
 DECKS = {
     "pump_switch": "benches/blocks/pump_switch.sp",
@@ -72,6 +77,7 @@ DECKS = {
     "bulk_res":    "benches/blocks/bulk_res.sp",
     "mim_cap":     "benches/blocks/mim_cap.sp",
     "vneg_step":   "benches/vneg_step.sp",
+    "det_powerup": "benches/blocks/det_powerup.sp",
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"^(error|Error)\b|cannot open|failed to|Too (few|many) parameters")

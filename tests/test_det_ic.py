@@ -1,6 +1,7 @@
 #------------------------------------------------------------
 # test_det_ic.py   Detector initial conditions from its op
 #------------------------------------------------------------
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -123,5 +124,43 @@ def test_the_deck_picks_its_corner_or_stops(tmp_path):
     assert "has no operating point for this corner" in log
 
     status, log = run_deck(tmp_path, text, 4.148e-9, 325, 1.62)
+    assert status != 0
+    assert "has no operating point for this corner" in log
+
+
+#------------------------------------------------------------
+# Starts that share a file
+#------------------------------------------------------------
+FALL = [start for start in det_ic.STARTS if start.get("file") == "fall"]
+
+
+def test_fall_starts_share_one_file_and_expect_deep_low():
+    assert [start["name"] for start in FALL] == ["fall", "fall_edge"]
+    assert all(start["det"] == 0 and start["deep"] == 0 for start in FALL)
+
+
+def test_a_wrong_deep_level_is_refused():
+    roles = {"det": ("net_det", "det_d"), "deep": ("net_deep", "deep_d")}
+    listing = {"net_det": 0.0, "net_deep": 1.98}
+    with pytest.raises(DetIcError, match="DEEP is 1 at start fall"):
+        det_ic.check_det(listing, roles, FALL[0], 1.98)
+
+
+def test_a_grouped_deck_picks_its_start_by_vstart(tmp_path):
+    cases = {"fall": [("tt", 1.98, {"xdut.xdet.tap": 0.0201})],
+             "fall_edge": [("tt", 1.98, {"xdut.xdet.tap": 0.0302})]}
+    name, text = det_ic.render_group("fall", FALL, cases, {"tt": TT_KEY})
+    assert name == "wv_det_fall.ic"
+    assert ".ic v(xdut.xdet.tap)={wv_det_case == 1 ? 0.0201 : wv_det_case == 2 ? 0.0302 : 0}" in text
+
+    for ratio, expected in (("-0.987", 0.0201), ("-0.95", 0.0302)):
+        deck = text.replace(".ic v(", f".param vstart = {{{ratio} * vdd}}\n.ic v(", 1)
+        status, log = run_deck(tmp_path, deck, 4.148e-9, 325, 1.98)
+        assert status == 0, log
+        value = re.search(r"v\(xdut\.xdet\.tap\)\[0\] = (\S+)", log)
+        assert value and float(value[1]) == pytest.approx(expected, rel=1e-3), log
+
+    deck = text.replace(".ic v(", ".param vstart = {-0.9 * vdd}\n.ic v(", 1)
+    status, log = run_deck(tmp_path, deck, 4.148e-9, 325, 1.98)
     assert status != 0
     assert "has no operating point for this corner" in log
