@@ -160,17 +160,17 @@ def test_a_burst_deck_without_its_supply_current_raises():
 #------------------------------------------------------------
 def test_parked_deck_takes_the_detector_outputs_as_ports(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt wv_det VOUT DET VDD GND\n.ends\n")
+    cells.write_text(".subckt wv_det VOUT DET DEEP VDD GND\n.ends\n")
     text = netlists.parked_deck(ROOT, "header.spice", cells, -1.66)
-    assert ".subckt model_parked VDD GND CLK RST_N BURST READY VOUT det_d" in text
-    assert "xdut   vdd 0 clk rst_n burst ready vout det_d_h  model_parked" in text
+    assert ".subckt model_parked VDD GND CLK RST_N BURST READY VOUT det_d deep_d" in text
+    assert "xdut   vdd 0 clk rst_n burst ready vout det_d_h deep_d_h  model_parked" in text
     assert "wv_det\n" not in text
 
 
 def test_parked_deck_with_a_port_count_that_differs_raises(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt wv_det VOUT DET VDD GND\n+ DEEP\n.ends\n")
-    with pytest.raises(MeasureError, match="5 ports"):
+    cells.write_text(".subckt wv_det VOUT DET VDD GND\n.ends\n")
+    with pytest.raises(MeasureError, match="4 ports"):
         netlists.parked_deck(ROOT, "header.spice", cells, -1.66)
 
 
