@@ -25,9 +25,9 @@ vslow  slow_s 0      pwl(0 {vbase} 5u {vbase} 10u {vbase+0.02} 100u {vbase+0.11}
 * DEEP's point that move tap2 from 15 mV above GND to 15 mV below and back.
 .param vstop  = {vnominal}
 .param vstart = {vnominal + 0.0225}
-.param vdeep  = {-1.025 * vdd}
+.param vdeep  = {-1.02 * vdd}
 .param ramp   = {(vstart - vstop + 0.12) / 40k}
-.param deep_step = {0.015 * 2.025}
+.param deep_step = {0.015 * 2.02}
 vfast  fast_s 0      pwl(0 {vstart+0.06}
 + 2u      {vstart+0.06} 4u     {vstop+0.01}  24u {vstop+0.01}  24.05u {vstop-0.02}
 + 30u     {vstop-0.02}  32u    {vstart-0.01} 52u {vstart-0.01} 52.05u {vstart+0.02}

@@ -43,12 +43,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -300 -60 0 0 {name=Rtop7 L=2600 model=res_
 C {lab_pin.sym} -300 -90 0 0 {name=l_Rtop7_p lab=top6}
 C {lab_pin.sym} -300 -30 0 0 {name=l_Rtop7_m lab=top7}
 C {lab_pin.sym} -320 -60 0 0 {name=l_Rtop7_b lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 40 0 0 {name=Rtop8 L=1597 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 40 0 0 {name=Rtop8 L=1645 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -300 10 0 0 {name=l_Rtop8_p lab=top7}
 C {lab_pin.sym} -300 70 0 0 {name=l_Rtop8_m lab=tap2}
 C {lab_pin.sym} -320 40 0 0 {name=l_Rtop8_b lab=GND}
-T {Rtop8 split at tap2, 1.025/2.025 of the divider from VOUT:
-tap2 is at GND for VOUT = -1.025 VDD} -20 30 0 0 0.2 0.2 {}
+T {Rtop8 split at tap2, 1.021/2.021 of the divider from VOUT:
+tap2 is at GND for VOUT = -1.02 VDD with the comparator's offset} -20 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -300 160 0 0 {name=Rstep L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -300 130 0 0 {name=l_Rstep_p lab=tap}
 C {lab_pin.sym} -300 190 0 0 {name=l_Rstep_m lab=tap_low}
@@ -426,7 +426,7 @@ C {lab_pin.sym} 3220 1230 0 1 {name=l_Mdeepn2_d lab=DEEP}
 C {lab_pin.sym} 3180 1260 0 0 {name=l_Mdeepn2_g lab=deep_b}
 C {lab_pin.sym} 3220 1260 0 1 {name=l_Mdeepn2_b lab=GND}
 C {lab_pin.sym} 3220 1290 0 1 {name=l_Mdeepn2_s lab=GND}
-C {sky130_fd_pr/res_high_po_0p35.sym} -60 40 0 0 {name=Rdeep L=1003 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -60 40 0 0 {name=Rdeep L=955 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -60 10 0 0 {name=l_Rdeep_p lab=tap2}
 C {lab_pin.sym} -60 70 0 0 {name=l_Rdeep_m lab=tap}
 C {lab_pin.sym} -80 40 0 0 {name=l_Rdeep_b lab=GND}
