@@ -8,15 +8,16 @@ LEAVES     := wv_pump wv_drvp wv_ls wv_drvn wv_bulk wv_cfly wv_cout wv_det
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 SEQ        := build/seq/wv_seq_gates.v build/seq/wv_seq.spice build/seq/wv_seq_run.ic build/seq/wv_seq_burst.ic
 MODELS     := build/models/wv_pw2dn.spice
+DET_IC     := $(patsubst %,build/det/wv_det_%.ic,startup noload load burst)
 LAYOUT     := build/layout/wv_core.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all netlist seq models layout picture crossings mismatch burst-noload sim logic flow curves datasheet test clean
+.PHONY: all netlist seq models det layout picture crossings mismatch burst-noload sim logic flow curves datasheet test clean
 
-all: netlist seq models layout
+all: netlist seq models det layout
 
 # leaf netlists, one xschem at a time
 netlist: $(NETLISTS)
@@ -32,6 +33,14 @@ models: $(MODELS)
 
 build/models/wv_pw2dn.spice: scripts/pw2dn_rs0.py
 	python3 scripts/pw2dn_rs0.py $@
+
+# detector at its operating point, for the benches that start with uic
+det: $(DET_IC)
+
+$(DET_IC) &: build/xschem/wv_det.spice netlist/wilvane.spice scripts/det_ic.py scripts/kit_cards.py \
+	  signoff/wilvane.toml signoff/wilvane.limits.toml
+	@mkdir -p build/det
+	python3 scripts/det_ic.py --out build/det
 
 # sequencer as kit cells
 seq: $(SEQ)

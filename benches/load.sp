@@ -25,13 +25,13 @@ xload  vout vdd 0  wv_load area=1.883e6
 * Start near the settled output: Cout, well and flying capacitor charged,
 * the sequencer in RUN. The strong gate is left at 0 V, so the strong
 * switch already conducts and its gate rises within the first periods.
-* The detector's tap starts on its divider line, so DET is settled when
+* The detector starts at its operating point, so DET is settled when
 * BURST is high.
 .param vstart = {-(vdd - 0.22)}
 .ic v(vdd)={vdd} v(vsrc)={vdd} v(rst_n)={vdd}
 .ic v(vout)={vstart} v(xdut.vneg)={vstart} v(xdut.vneg_c)={vstart}
 .ic v(xdut.cfp)={vdd} v(xdut.cfp_c)={vdd} v(xdut.cfm)=0 v(xdut.cfm_c)=0
-.ic v(xdut.xdet.tap)={vstart + (vdd - vstart) * tap_ratio}
+.include ../build/det/wv_det_load.ic
 
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.

@@ -26,7 +26,7 @@ xload  vout vdd 0  wv_load area=1.883e6 iload=0
 .ic v(vdd)={vdd} v(vsrc)={vdd} v(rst_n)={vdd}
 .ic v(vout)={vstart} v(xdut.vneg)={vstart} v(xdut.vneg_c)={vstart}
 .ic v(xdut.cfp)={vdd} v(xdut.cfp_c)={vdd} v(xdut.cfm)=0 v(xdut.cfm_c)=0
-.ic v(xdut.xdet.tap)={vstart + (vdd - vstart) * tap_ratio}
+.include ../build/det/wv_det_noload.ic
 
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.

@@ -18,6 +18,9 @@ rbst   0     burst 1k
 xdut   vdd 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 
+* No initial conditions: with VDD at 0 V every node of the circuit,
+* the detector's included, is at its operating point at 0 V.
+
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.
 .option reltol=3e-4 chgtol=1e-16

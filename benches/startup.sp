@@ -20,12 +20,13 @@ rbst   bst_s burst 1k
 xdut   vdd 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=3.513e6 vknee=0.5
 
-* Only VDD starts charged, with the detector's tap where a supply long
-* present holds it at VOUT = 0 V. Every other node starts at 0 V. A tap at
-* 0 V would follow VOUT down through its capacitors to about -0.8 V and
+* Only VDD starts charged, with the detector where a supply long present
+* holds it at VOUT = 0 V. Every other node starts at 0 V. A tap at 0 V
+* would follow VOUT down through its capacitors to about -0.8 V and
 * forward-bias its switches, which no real power-up does.
+.param vstart = 0
 .ic v(vdd)={vdd} v(vsrc)={vdd}
-.ic v(xdut.xdet.tap)={vdd * tap_ratio}
+.include ../build/det/wv_det_startup.ic
 
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.
