@@ -16,6 +16,10 @@ vsup   vsrc  0     {vdd}
 rsup   vsrc  vdd   1
 cdec   vdd   0     10n
 
+* The IP's own supply current is sensed apart from the load's well diode,
+* which draws charge from VDD during a burst and returns it while parked.
+vidd   vdd   vdd_ip 0
+
 vclk   clk_s 0     pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk   clk_s clk   1k
 vrst   rst_s 0     {vdd}
@@ -23,18 +27,21 @@ rrst   rst_s rst_n 1k
 vbst   bst_s 0     {vdd}
 rbst   bst_s burst 1k
 
-xdut   vdd 0 clk rst_n burst ready vout  wilvane
+xdut   vdd_ip 0 clk rst_n burst ready vout  wilvane
 xload  vout vdd 0  wv_load area=1.883e6 iload={iload}
 
-* Start parked in RUN just above the upper threshold, so DET rises at
-* once and the first burst starts on the first falling edge. The tap is
-* set on its divider line, because a wrong tap decays only through
-* Ra || Rb into the compensation capacitors, over hundreds of us.
+* Start parked in RUN just above the upper threshold, so DET is high and
+* the first burst starts on the first falling edge. The detector starts
+* at its operating point, because a wrong tap decays only through Ra || Rb
+* into the compensation capacitors, over hundreds of us, and an unbiased
+* comparator is slow for several us. The IP's supply pin starts at VDD as
+* well, since a step of it would kick the tap through the compensation
+* capacitor.
 .param vstart = {-kstart * vdd}
-.ic v(vdd)={vdd} v(vsrc)={vdd} v(rst_n)={vdd} v(burst)={vdd}
+.ic v(vdd)={vdd} v(vdd_ip)={vdd} v(vsrc)={vdd} v(rst_n)={vdd} v(burst)={vdd}
 .ic v(vout)={vstart} v(xdut.vneg)={vstart} v(xdut.vneg_c)={vstart}
 .ic v(xdut.cfp)={vdd} v(xdut.cfp_c)={vdd} v(xdut.cfm)=0 v(xdut.cfm_c)=0
-.ic v(xdut.xdet.tap)={vstart + (vdd - vstart) * tap_ratio}
+.include ../build/det/wv_det_burst.ic
 
 * Tight charge and relative tolerances: with the defaults the kit
 * flip-flops of the sequencer can latch the wrong level on a clock edge.
@@ -42,7 +49,7 @@ xload  vout vdd 0  wv_load area=1.883e6 iload={iload}
 
 .control
 set num_threads=1
-save v(vout) v(vsrc) i(vsup) v(xdut.pump_en) v(xdut.det)
+save v(vout) v(vsrc) v(clk) i(vsup) i(vidd) v(xdut.pump_en) v(xdut.det)
 
 * first burst start, its end, then the second burst start, each at
 * 0.8 V on PUMP_EN, between the rails at every corner
@@ -95,19 +102,40 @@ else
 
     * supply current over the whole period from one burst start to the next
     meas tran iin avg i(vsup) from=$&t_start1 to=$&t_start2
-    meas tran ipark avg i(vsup) from=$&t_park to=$&t_start2
-    meas tran qburst integ i(vsup) from=$&t_start1 to=$&t_park
+
+    * IP's own supply in the burst and while parked. The burst runs from
+    * its first phase B to the rising CLK edge after its last, so that it
+    * holds the refill of the flying capacitor in its last phase A, and the
+    * park runs from there to the next burst's first phase B.
+    let vhalf = vddv / 2
+    meas tran t_first when v(clk)=$&vhalf rise=1 td=$&t_start1
+    meas tran t_refilled when v(clk)=$&vhalf rise=1 td=$&t_park
+    meas tran t_next_first when v(clk)=$&vhalf rise=1 td=$&t_start2
+    meas tran qburst integ i(vidd) from=$&t_first to=$&t_refilled
+    meas tran ipark avg i(vidd) from=$&t_refilled to=$&t_next_first
+
+    * phase B starts of the first burst, rising CLK edges while PUMP_EN is high
+    let clk_high = v(clk) gt vhalf
+    let points = length(time)
+    let clk_rise = clk_high[1,points-1] - clk_high[0,points-2]
+    let t_next = time[1,points-1]
+    let counted = (t_next gt t_start1) and (t_next lt t_park) and (clk_rise gt 0)
+    let cycles = floor(mean(counted) * length(counted) + 0.5)
+
     let ratio = -vhi / vddv
+    let ratio_deep = -vlo / vddv
     let ripple_mv = (vhi - vlo) * 1000
     let period_us = (t_start2 - t_start1) * 1e6
     let on_us = (t_park - t_start1) * 1e6
     let idd_ua = -iin * 1e6
     let idd_net_ua = idd_ua - iload_a * 1e6
-    let parked_ua = -ipark * 1e6
-    let burst_pc = -qburst * 1e12
+    let parked_ua = ipark * 1e6
+    let burst_pc = qburst * 1e12
     echo "period_us = $&period_us"
     echo "on_us = $&on_us"
+    echo "cycles = $&cycles"
     echo "ratio = $&ratio"
+    echo "ratio_deep = $&ratio_deep"
     echo "ripple_mv = $&ripple_mv"
     echo "idd_ua = $&idd_ua"
     echo "idd_net_ua = $&idd_net_ua"

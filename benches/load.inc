@@ -17,7 +17,3 @@ xwell  VOUT VDD wv_pw2dn area={area} perim={4*sqrt(area)}
 bsink  GND  isense i = {iload} * tanh(max(0, {vknee} - v(VOUT, GND)) / 0.05)
 vsense isense VOUT 0
 .ends wv_load
-
-* Tap of the detector's divider as a fraction of VDD - VOUT above VOUT,
-* for the benches that start the tap on its divider line
-.param tap_ratio = {0.93 / 1.93}
