@@ -140,7 +140,7 @@ def subckt_nodes(text, name):
     for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            ports = [word.lower() for word in words[2:] if "=" not in word]
+            ports = [word.lower() for word in bare_words(line)[2:]]
             inside = True
         elif inside and words[0].lower().startswith(".ends"):
             break
