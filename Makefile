@@ -79,7 +79,11 @@ mismatch: all
 
 # burst bench at no load, one period a corner, outside CI
 burst-noload: all
-	signoff sim signoff/wilvane.toml burst --at iload=0 --at tmax=3000u -j 3 --out build/burst_noload
+	@pids=""; for run in tt:400u ff_hot:200u ss_cold:900u; do \
+	  signoff sim signoff/wilvane.toml burst --corner $${run%%:*} --at iload=0 --at tmax=$${run#*:} \
+	    --out build/burst_noload/$${run%%:*} > build/burst_noload_$${run%%:*}.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 3 build/burst_noload_*.log; exit $$status
 
 # sequencer bench and reset test in Icarus
 logic: seq

@@ -8,7 +8,7 @@
 * load current, start ratio and the longest transient
 .param iload  = 2u
 .param kstart = 0.9165
-.param tmax   = 200u
+.param tmax   = 36u
 .csparam iload_a = {iload}
 .csparam tmax_s  = {tmax}
 
@@ -51,35 +51,31 @@ xload  vout vdd 0  wv_load area=1.883e6 iload={iload}
 set num_threads=1
 save v(vout) v(vsrc) v(clk) i(vsup) i(vidd) v(xdut.pump_en) v(xdut.det)
 
-* first burst start, its end, then the second burst start, each at
-* 0.8 V on PUMP_EN, between the rails at every corner
-stop when v(xdut.pump_en) > 0.8
+* One transient to tmax, with no stop and resume: a resume can drop the
+* kit flip-flops of the sequencer in one time step with CLK and RST_N
+* steady. tmax must reach 1 us past the second burst start.
 tran 2n $&tmax_s 0 10n uic
-let t_start1 = time[length(time) - 1]
-delete all
-stop when v(xdut.pump_en) < 0.8
-resume
-let t_park = time[length(time) - 1]
-delete all
-stop when v(xdut.pump_en) > 0.8
-resume
-let t_start2 = time[length(time) - 1]
-
-* 1 us more, to the peak that follows the second start
-let t_end = t_start2 + 1u
-delete all
-stop when time > $&t_end
-resume
 let vddv = vecmax(v(vsrc))
-let t_low = t_park - 1u
 let tlimit = 0.999 * tmax_s
+
+* first burst start, its end, then the second burst start, each at
+* 0.8 V on PUMP_EN, between the rails at every corner. A start that
+* never comes keeps the value set before its measure.
+let t_start1 = tmax_s
+let t_park = 0
+let t_start2 = tmax_s
+meas tran t_start1 when v(xdut.pump_en)=0.8 rise=1
+meas tran t_park when v(xdut.pump_en)=0.8 fall=1
+meas tran t_start2 when v(xdut.pump_en)=0.8 rise=2
+let t_end = t_start2 + 1u
+let t_low = t_park - 1u
 
 * waveform for the datasheet's plot, left in the run folder
 set wr_singlescale
 set wr_vecnames
 wrdata burst_wave.txt v(vout) v(xdut.det) v(xdut.pump_en)
 
-if t_start2 >= tlimit
+if t_end >= tlimit
   * what the output did instead, over the last 10 us
   let t_tail = tmax_s - 10u
   meas tran vend avg v(vout) from=$&t_tail to=$&tmax_s
@@ -89,7 +85,7 @@ if t_start2 >= tlimit
   let end_ripple_mv = (vend_hi - vend_lo) * 1000
   echo "end_ratio = $&end_ratio"
   echo "end_ripple_mv = $&end_ripple_mv"
-  echo "error: no second burst start within the transient"
+  echo "error: no second burst start 1 us before the end of the transient"
 else
   if t_park <= t_start1
     echo "error: the first burst did not end"

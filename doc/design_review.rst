@@ -345,7 +345,179 @@ calculations from no run.
      - Found after the review, in the burst bench: DET falls 2.1 to 2.9 us after the tap
        crosses 0 V in the whole circuit, against 0.43 us in the detector bench, so each
        burst runs about two cycles past the stop threshold.
-     - No fix in this release. The ripple in bursts stays within its rows (89 to 97 mV at
-       2 uA). The likely cause, the phase-B spikes of VOUT passed to the tap, is recorded
-       in the design notes with the next step.
-     - burst bench at 2 uA (ripple) and a 62 us transient of it with the tap saved
+     - The cause was the bench, not the circuit: the comparator started unbiased (D1).
+       With the detector started at its operating point, DET falls 0.3 to 0.9 us after
+       the crossing.
+     - burst bench, see D1
+
+6 Second Review of the Burst-Mode Build
+---------------------------------------
+
+The first landing of burst mode was read again with its waveforms, and a second reviewer
+worked the revised plan by hand. The findings D1 to D10 and their dispositions are listed
+below. Figures come from the clean-clone CI run named in the README unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - D1
+     - major
+     - The burst bench set only the detector's tap and started the comparator's tail at
+       0 V, so in the first burst at tt DET fell 3.2 us after the stop crossing and the
+       burst ran five cycles. C12 took this for a delay of the detector in the whole
+       circuit.
+     - scripts/det_ic.py runs wv_det alone at its operating point at each corner, supply
+       and bench start, and writes every node of the detector into build/det. Every
+       whole-circuit deck that starts with uic includes its file, and a deck whose corner,
+       supply or start has no case stops with an error.
+     - tests/test_det_ic.py; burst bench, DET 0.32 to 0.86 us after the crossing at 2 uA
+       (RUN_D1)
+   * - D2
+     - major
+     - burst_idd and burst_idd_tt were taken at 2 uA, where each cycle delivers about as
+       much charge as it costs, so they measured light-load efficiency.
+     - The model covers burst mode and gives the no-load figures in CI. The burst bench at
+       2 uA stays as the model's comparison point.
+     - model bench, burst_idd, burst_idd_tt, burst_model_agree
+   * - D3
+     - major
+     - The ripple rows at 20 and 25 uA lay at or above the boundary loads, where no burst
+       forms.
+     - The rows take 13, 17 and 20 uA, about 0.85 of boundary loads of 15.9, 19.8 and
+       23.9 uA.
+     - burst_ripple_ss_cold, burst_ripple_tt, burst_ripple_ff_hot
+   * - D4
+     - major
+     - A fall of VDD from 1.98 to 1.62 V while parked left VOUT below -1.98 V for about
+       140 us at ff_hot.
+     - wv_det gains DEEP, a comparison at -1.02 VDD with no hysteresis, and the sequencer
+       runs the pump in burst mode while DEEP is high.
+     - fall bench, fall_recover_burst_us, fall_recover_cont_us, fall_recover_edge_us
+   * - D5
+     - minor
+     - The parked current and the charge per burst included the load's well diode.
+     - Both are taken through a zero-volt source in the IP's own VDD pin.
+     - burst bench, parked_ua and burst_pc
+   * - D6
+     - minor
+     - CI took 1931 s of wall time and 11,177 s of CPU.
+     - burst_load_vout_1v62 is taken from the continuous run at 1.62 V, which shows DET
+       high throughout (burst_load_det_high), and the start-up run ends at 100 us.
+     - CI wall and CPU time in the README
+   * - D7
+     - major
+     - A second comparison at about -VDD lies within the mismatch of the pump's own no-load
+       output, so a part could never park.
+     - DEEP's point is -1.02 VDD, with no hysteresis, 0.033 VDD beyond the no-load output.
+     - det_deep_ratio and its mismatch row; fall bench case (a), which starts at the
+       continuous no-load output and must park
+   * - D8
+     - major
+     - A copy of the comparator for DEEP would break det_idd_na at tt and ff_hot.
+     - The divider is 1.25 times longer (about 40 Mohm), which frees about 26 nA at
+       ff_hot, and DEEP's comparator runs at about 19 nA there.
+     - det_idd_na at every corner
+   * - D9
+     - minor
+     - The CPU and wall aims held only in an average run.
+     - The cuts are named in D6 and in the README.
+     - CI wall and CPU time in the README
+   * - D10
+     - minor
+     - The model ended a park at the falling edge where pump_en rises.
+     - The park ends at the rising edge that follows it, with the first phase B.
+     - tests/test_burst.py (burst periods worked by hand)
+
+7 Review of the Supply-Fall Change
+----------------------------------
+
+Before wv_det and the sequencer changed, the planned second comparison (DEEP), its place on
+the divider, the longer divider, the sequencer's OR and the supply-fall bench were given to
+two reviewers with no part in them, who worked them by reading and hand calculation. Their
+findings, merged where they overlap, are listed below with their dispositions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - E1
+     - major
+     - A parked output may start as deep as the continuous no-load output (-0.987 VDD)
+       after a change from continuous mode. At ff_hot a dip of VDD from 1.98 to about
+       1.94 V then takes VOUT just below -1.98 V, where a point at -1.04 VDD (-2.02 V at
+       1.94 V) does not trip, and VOUT rises back at about 0.5 mV/us.
+     - DEEP's point is -1.02 VDD, which closes that window at the nominal point and keeps
+       0.033 VDD to the no-load output. The residual is the point's mismatch, about
+       0.005 VDD for one standard deviation at tt.
+     - det_deep_ratio and det_deep_ratio_mismatch; fall bench case (c), a partial fall to
+       1.77 V from -0.95 VDD
+   * - E2
+     - major
+     - DEEP's bias takes about 100 us to settle from 0 V, and an unbiased DEEP could hold
+       the pump on in every bench with BURST high, or hide a broken DEEP.
+     - Every node of both comparators is started from wv_det's operating point. An
+       unbiased DEEP can only run the pump, which costs current and nothing else, and its
+       power-up time is given in the datasheet.
+     - build/det initial conditions; benches/blocks/det_powerup.sp (outside CI)
+   * - E3
+     - minor
+     - DEEP's point, mismatch and delay had no budget.
+     - Rows: point within 1.005 to 1.045 VDD at every corner and over 10 mismatch samples,
+       delay at most 4 us for 15 mV of overdrive at tap2. DEEP's input pair has the first
+       comparator's 16 um2 devices.
+     - det_deep_ratio, det_deep_ratio_mismatch, det_deep_delay_us
+   * - E4
+     - minor
+     - The 10 us requirement was checked at ff_hot only, while DEEP is slowest at ss_cold.
+     - The burst-mode fall runs at every corner.
+     - fall_recover_burst_us at every corner
+   * - E5
+     - minor
+     - The fall bench took the lighter reading of the well and a fixed phase of the fall
+       against CLK, and drove CLK, RST_N and BURST from a fixed supply.
+     - The well is sized as in the start-up bench (720 pF at its operating bias). The fall
+       is placed so that DEEP reaches the sequencer just after a falling CLK edge, and
+       CLK, RST_N and BURST follow the falling supply.
+     - fall bench
+   * - E6
+     - minor
+     - The timing constraints, the port order and the reset test must carry DEEP.
+     - flow/wv_seq.sdc constrains DEEP as DET. The logic bench checks pump_en against
+       BURST, DET and DEEP, and the reset test drives DEEP unknown and toggling.
+     - logic_bench, logic_reset, flow rows
+   * - E7
+     - minor
+     - A slow DEEP edge could sit mid-rail in the sequencer's input gate, and the current
+       budget had 9 nA left.
+     - DEEP's output mirror draws no current while DEEP is low, and two inverters follow.
+       det_idd_na includes DEEP's current.
+     - det_idd_na at every corner
+   * - E8
+     - minor
+     - The shifters and the negative driver were specified down to VNEG = -1.98 V only,
+       while the recovery switches them near -2.2 V with VDD at 1.62 V.
+     - The whole-circuit fall runs switch them there at every corner.
+     - fall bench at every corner
+   * - E9
+     - minor
+     - Lengthening every resistor would also slow the first comparator's tail.
+     - Rtail is unchanged. Only the divider and its step resistor are 1.25 times longer.
+     - det_delay_us at every corner
+   * - E10
+     - minor
+     - The new runs and a fault on a whole-circuit row would push CI past its aims.
+     - The planted fault det_deep_tap_swapped is aimed at the detector bench, and the fall
+       runs stop 3 us after the pump parks again.
+     - CI wall and CPU time in the README

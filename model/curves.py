@@ -24,7 +24,7 @@ from model.measure import MeasureError, parse_figures, read_values  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/wilvane/spec/model"
 VALUES = ROOT / "build/signoff/wilvane/spec/values.csv"
-NOLOAD = ROOT / "build/burst_noload/spec/burst"
+NOLOAD = ROOT / "build/burst_noload"
 LIMITS = ROOT / "signoff/wilvane.limits.toml"
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 
@@ -189,7 +189,7 @@ def noload_runs(folder, names):
     """Supply current of the burst bench at no load, one run a corner."""
     found = {}
     for name in names:
-        logs = sorted(Path(folder).glob(f"{name}*/run.log"))
+        logs = sorted(Path(folder).glob(f"{name}/spec/burst/{name}_*/run.log"))
         if len(logs) != 1:
             raise InputError(f"{len(logs)} burst runs at no load for corner {name} under "
                              f"{folder}, not one (make burst-noload writes them)")
