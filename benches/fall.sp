@@ -6,8 +6,8 @@
 .include ../build/seq/wv_seq_burst.ic
 .include ../build/det/wv_det_fall.ic
 
-* mode, start ratio, end supply, park before the fall, shortest and
-* longest run after it
+* mode, start ratio, end supply, park before the fall, run after it in
+* continuous and in burst mode
 .param burst  = 1
 .param kstart = 0.987
 .param vend   = 1.62
@@ -93,37 +93,18 @@ end
 *------------------------------------------------------------
 * Fall and recovery
 *------------------------------------------------------------
-* In burst mode the run goes on, a microsecond at a time, until PUMP_EN
-* has stayed low for 3 us, so the pump's return to park is seen at every
-* corner without a fixed long run.
+* The fall and the recovery run as one transient with no stop and resume.
+* A resume can drop the kit flip-flops of the sequencer in one time step
+* with CLK and RST_N steady, which at ss_cold sent the sequencer back to
+* RESET and let HOLD tie VOUT to ground. In burst mode the run lasts tmax,
+* so a second burst or a pump that never parks is seen.
 let t_stop = t_fall + tafter_s
 if burst_on > 0.5
   let t_stop = t_fall + tmax_s
 end
-let t_check = t_fall + tafter_s
-stop when time > $&t_check
 tran 2n $&t_stop 0 10n uic
-let done = 0
-while done < 0.5
-  let t_now = time[length(time) - 1]
-  let done = 1
-  if burst_on > 0.5
-    if t_now < 0.999 * t_stop
-      let t_from = t_now - 3u
-      meas tran en_tail max v(xdut.pump_en) from=$&t_from to=$&t_now
-      if en_tail >= 0.8
-        let done = 0
-        let t_check = t_now + 1u
-        delete all
-        stop when time > $&t_check
-        resume
-      end
-    end
-  end
-end
 let t_stop = time[length(time) - 1]
 let t_tail = t_stop - 3u
-let run_after_us = (t_stop - t_fall) * 1e6
 
 meas tran vout_start find v(vout) at=$&t_fall
 meas tran vmin min v(vout) from=$&t_fall to=$&t_stop
@@ -144,8 +125,9 @@ let drop_mv = (vout_start - vmin) * 1000
 let coupling = (vout_start - vmin) / (vdd_v - vend_v)
 let fall_start_us = t_fall * 1e6
 
-* bursts after the fall, counted as PUMP_EN rises
+* bursts after the fall, counted as PUMP_EN rises, and the last fall
 let bursts = 0
+let t_park = t_fall
 let enable = v(xdut.pump_en)
 let index = 1
 while index < length(enable)
@@ -155,9 +137,15 @@ while index < length(enable)
         let bursts = bursts + 1
       end
     end
+    if enable[index - 1] >= 0.8
+      if enable[index] < 0.8
+        let t_park = time[index]
+      end
+    end
   end
   let index = index + 1
 end
+let park_us = (t_park - t_fall) * 1e6
 
 * one burst after the fall, then parked, or else the part oscillates
 if bursts > 1.5
@@ -168,13 +156,15 @@ echo "vout_min = $&vout_min"
 echo "drop_mv = $&drop_mv"
 echo "coupling = $&coupling"
 echo "fall_start_us = $&fall_start_us"
-echo "run_after_us = $&run_after_us"
 echo "parked_before = $&parked_before"
 echo "parked_after = $&parked_after"
 echo "parks = $&parks"
 echo "bursts = $&bursts"
 
 if burst_on > 0.5
+  if parked_after > 0.5
+    echo "park_us = $&park_us"
+  end
   meas tran t_deep2 when v(xdut.deep)=0.8 rise=1 from=$&t_fall
   meas tran t_clk when v(clk)=0.8 fall=last to=$&t_deep2
   let deep_after_clk_ns = (t_deep2 - t_clk) * 1e9

@@ -46,6 +46,13 @@ With these a start-up run of the sequencer alone reached RUN at 56.5 us at tt, s
 ff_hot, with the benches' own step settings. The cost is about four times the CPU time of the
 defaults.
 
+A transient that is stopped and resumed can do the same without a clock edge. In the
+supply-fall bench at ss_cold (BURST high) every state flip-flop that held a 1 fell within one
+0.9 ns step just after a resume 14 us after the fall, with CLK low and RST_N steady. The
+sequencer went back to RESET, the hold device tied VOUT to ground in what had been RUN, and the
+pump never parked. One transient over the same time kept the state, and the pump parked after
+one burst. The supply-fall bench now runs the fall and the recovery as one transient.
+
 4 Measure named like a node
 ---------------------------
 
