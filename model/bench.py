@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, netlists
-from model.burst import Burst
-from model.measure import MeasureError, log_failures, parse_figures, require
+from model.burst import Burst, ramp_delay
+from model.measure import MeasureError, log_failures, parse_figures, read_wrdata, require
 from model.pump import Pump
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,9 @@ LOAD_SWEEP = np.linspace(0.0, 80e-6, 17)
 SUPPLY_SWEEP = np.linspace(1.62, 1.98, 10)
 CLOCK_SWEEP = np.geomspace(0.25e6, 4e6, 13)
 BURST_STEPS = 20
+
+# ramp of VOUT in the detector's bench, on which the model's delays are checked
+DET_RAMP = 40e3
 
 # load of the burst deck, against which the burst model is compared
 BURST_LOAD = 2e-6
@@ -138,10 +141,16 @@ def serial_runs(env, conditions, top):
         [folder / f"clocked_{index}.txt" for index in range(len(grid))],
         folder / "capacitance.txt", conditions, vdd, conditions["iload"])
 
-    # detector alone, then the park at the middle of its band
+    # detector alone, its delays against overdrive, then the park at the
+    # middle of its band
     text, cpu_det = run(write(folder, "det.sp", netlists.bench_copy(ROOT, "det.sp", header, cells)),
                         folder)
     detector = blocks.detector(parse_figures(text))
+    delay_deck, steps = netlists.delay_deck(ROOT, header, cells, -detector["stop_ratio"] * vdd,
+                                            -detector["start_ratio"] * vdd,
+                                            str(folder / "delay.txt"))
+    cpu_delay = run(write(folder, "delay.sp", delay_deck), folder)[1]
+    detector["delays"] = blocks.detector_delays(read_wrdata(folder / "delay.txt"), steps)
     vpark = -(detector["stop_ratio"] + detector["start_ratio"]) / 2 * vdd
     text, cpu_parked = run(write(folder, "parked.sp",
                                  netlists.parked_deck(ROOT, header, cells, vpark)), folder)
@@ -162,10 +171,16 @@ def serial_runs(env, conditions, top):
     sweeps["continuous_light"] = [{**point_at, "supply": point_at["iload"] + point_at["iq"]}
                                   for point_at in pump.sweep("i_load", loads)]
     idle = sweeps["burst"][0]
-    loaded = next(point_at for point_at in sweeps["burst"] if point_at["iload"] == BURST_LOAD)
-    if idle["mode"] != "burst" or loaded["mode"] != "burst":
+    settled = next(point_at for point_at in sweeps["burst"] if point_at["iload"] == BURST_LOAD)
+    if idle["mode"] != "burst" or settled["mode"] != "burst":
         raise MeasureError("the model forms no burst period at no load or at "
                            f"{BURST_LOAD * 1e6:g} uA")
+
+    # the burst deck's own period, from its start
+    deck = netlists.burst_conditions(ROOT)
+    if abs(deck["period"] * burst.clock - 1) > 1e-6:
+        raise MeasureError("benches/burst.sp runs CLK at another period than benches/load.sp")
+    loaded = burst.first(BURST_LOAD, deck["kstart"], deck["first_rise"])
 
     # whole circuit: the load deck on the corner's cells
     load_deck = write(folder, "load.sp", netlists.load_deck(ROOT, header, cells, top))
@@ -199,12 +214,21 @@ def serial_runs(env, conditions, top):
         "model_2u_period_us": loaded["period"] * 1e6,
         "model_2u_ripple_mv": loaded["ripple"] * 1e3,
         "model_2u_ratio": loaded["ratio"],
+        "model_2u_ratio_deep": loaded["deepest"] / vdd,
         "model_2u_cycles": loaded["cycles"],
+        "model_2u_settled_idd_ua": settled["supply"] * 1e6,
+        "model_2u_settled_period_us": settled["period"] * 1e6,
+        "model_2u_settled_cycles": settled["cycles"],
         "boundary_ua": burst.i_boundary * 1e6,
         "det_stop_ratio": detector["stop_ratio"],
         "det_start_ratio": detector["start_ratio"],
-        "det_delay_stop_us": detector["delay_stop"] * 1e6,
-        "det_delay_start_us": detector["delay_start"] * 1e6,
+        **{f"det_{name}_{overdrive * 1e3:g}mv_us": delay * 1e6
+           for edge, name in (("fall", "stop"), ("rise", "start"))
+           for overdrive, delay in detector["delays"][edge]},
+        "det_ramp_stop_us": detector["ramp_fall"] * 1e6,
+        "model_ramp_stop_us": ramp_delay(burst.delay_stop, DET_RAMP) * 1e6,
+        "det_ramp_start_us": detector["ramp_rise"] * 1e6,
+        "model_ramp_start_us": ramp_delay(burst.delay_start, DET_RAMP) * 1e6,
         "det_idd_na": detector["supply"] * 1e9,
         "det_divider_na": detector["divider"] * 1e9,
         "parked_na": parked["supply"] * 1e9,
@@ -215,6 +239,7 @@ def serial_runs(env, conditions, top):
         "burst_qo_pc": burst.q_o * 1e12,
         "cpu_blocks_s": cpu_blocks,
         "cpu_det_s": cpu_det,
+        "cpu_delay_s": cpu_delay,
         "cpu_parked_s": cpu_parked,
         "cpu_whole_s": cpu_whole,
     }
@@ -222,7 +247,7 @@ def serial_runs(env, conditions, top):
         "corner": env["corner"], "vdd": vdd, "transistors": source,
         "figures": figures, "parameters": parameters, "operating_point": point,
         "detector": detector, "parked": parked, "burst": burst.parameters(),
-        "sweeps": sweeps,
+        "sweeps": sweeps, "burst_first_2u": loaded,
     }
     return figures, record
 

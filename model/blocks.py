@@ -4,7 +4,8 @@
 """Reduce the tables of the block decks to the model's parameters."""
 import numpy as np
 
-from model.measure import MeasureError, column, integral, mean, on_time, read_wrdata, require
+from model.measure import (MeasureError, column, crossings, integral, mean, on_time,
+                           read_wrdata, require)
 from model.netlists import BULK_TEST, RAMP, STATIC_STOP, SWITCH_TEST
 
 # Supply grid: the specification's range and its middle. VNEG grid: the
@@ -158,28 +159,53 @@ def parameters(static_tables, clocked_tables, capacitance_table, conditions, vdd
 #------------------------------------------------------------
 # Detector and park
 #------------------------------------------------------------
-DETECTOR_FIGURES = ("stop_ratio", "start_ratio", "step_fall_us", "ramp_rise_us", "idd_na",
+DETECTOR_FIGURES = ("stop_ratio", "start_ratio", "ramp_fall_us", "ramp_rise_us", "idd_na",
                     "divider_na")
 PARKED_FIGURES = ("parked_na", "parked_first_na", "parked_last_na", "leak_na", "well_na",
                   "pump_en_max")
 
 
 def detector(figures):
-    """Thresholds, delays and currents of wv_det from its bench's figures.
-
-    The stop delay is the one after a step of VOUT, as a phase B gives, and
-    the restart delay the one on a ramp, as a parked output rises.
-    """
+    """Thresholds, ramp delays and currents of wv_det from its bench's figures."""
     stop, start, fall, rise, supply, divider = require(figures, DETECTOR_FIGURES)
     if not 0 < start < stop < 1:
         raise MeasureError(f"detector thresholds out of order: stop {stop:.5g}, "
                            f"start {start:.5g} of VDD")
-    for name, value in (("stop delay", fall), ("restart delay", rise),
+    for name, value in (("stop delay on a ramp", fall), ("restart delay on a ramp", rise),
                         ("supply current", supply), ("divider current", divider)):
         if not value > 0:
             raise MeasureError(f"detector {name} reads {value:.4g}")
-    return {"stop_ratio": stop, "start_ratio": start, "delay_stop": fall * 1e-6,
-            "delay_start": rise * 1e-6, "supply": supply * 1e-9, "divider": divider * 1e-9}
+    return {"stop_ratio": stop, "start_ratio": start, "ramp_fall": fall * 1e-6,
+            "ramp_rise": rise * 1e-6, "supply": supply * 1e-9, "divider": divider * 1e-9}
+
+
+def detector_delays(table, steps):
+    """Delay from each step's VOUT crossing to its DET edge, by edge and overdrive.
+
+    DET must be in the state that the step ends before it, and its edge
+    must come within the step's hold.
+    """
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    det = column(table, "v(det)")
+    half = float(np.mean(column(table, "v(vdd)"))) / 2
+    delays = {"fall": [], "rise": []}
+    for step in steps:
+        edge, begin, end = step["edge"], step["from"], step["to"]
+        label = f"the {step['overdrive'] * 1e3:g} mV step to DET's {edge}"
+        level = float(np.interp(begin, time, det))
+        if (level < half) if edge == "fall" else (level > half):
+            raise MeasureError(f"DET is already past its edge before {label}")
+        crossed = crossings(time, vout, step["threshold"], edge)
+        crossed = crossed[(crossed >= begin) & (crossed <= end)]
+        if len(crossed) == 0:
+            raise MeasureError(f"VOUT does not cross the threshold in {label}")
+        edges = crossings(time, det, half, edge)
+        edges = edges[(edges > crossed[0]) & (edges <= end)]
+        if len(edges) == 0:
+            raise MeasureError(f"no DET edge within {(end - begin) * 1e6:.3g} us of {label}")
+        delays[edge].append((step["overdrive"], float(edges[0] - crossed[0])))
+    return {edge: sorted(pairs) for edge, pairs in delays.items()}
 
 
 def parked(figures):

@@ -4,18 +4,28 @@
 """Burst mode, worked clock period by clock period.
 
 The output is followed as its magnitude m = -VOUT. Rising edges of CLK
-come at whole periods and falling edges half a period later. pump_en is
-the level of DET at each falling edge, and with pump_en high the next
-rising edge starts a phase B, which lands its charge on Ct a dead time
-after the edge. Between phase B steps m falls at the parked slope
-(I_load + I_div + I_leak) / Ct.
+come at whole periods from the first and falling edges half a period
+later. Parked, m falls at (I_load + I_div + I_leak) / Ct. pump_en is the
+level of DET at each falling edge, and with pump_en high the next rising
+edge starts a phase B, which lands its charge on Ct a dead time after the
+edge.
+
+DET's comparator moves toward its next edge at 1 / delay(overdrive),
+with the delay that a step of VOUT to that overdrive gives, and back at
+the same rate while the output is on the near side of its threshold. A
+step held at one overdrive thus gives that step's delay, and an output
+that creeps past a threshold or is stepped twice gets the sum of its
+parts.
 """
+import bisect
+
 from scipy.optimize import brentq
 
 STEADY = 8
 WARM_UP = 4
 MAX_BURST = 4000
 MAX_TIME = 0.5
+TIME_STEP = 10e-9
 
 
 class BurstError(ValueError):
@@ -23,95 +33,176 @@ class BurstError(ValueError):
 
 
 #------------------------------------------------------------
+# Comparator delay against overdrive
+#------------------------------------------------------------
+class Delay:
+    """Delay from a threshold crossing to DET's edge, against the overdrive.
+
+    pairs holds (overdrive, delay) from steps of VOUT, overdrive in volts
+    of VOUT. The rate 1 / delay is interpolated linearly in the overdrive
+    and falls to zero at none, as a comparator's slewing current does. It
+    is held beyond the largest overdrive measured.
+    """
+
+    def __init__(self, pairs):
+        pairs = sorted(pairs)
+        if not pairs:
+            raise BurstError("a delay needs at least one step")
+        if any(delay <= 0 for _, delay in pairs) or pairs[0][0] < 0:
+            raise BurstError(f"delays must be positive at overdrives from 0 V: {pairs}")
+        if len({overdrive for overdrive, _ in pairs}) != len(pairs):
+            raise BurstError(f"an overdrive is given twice: {pairs}")
+        self.pairs = pairs
+        self.overdrive = [overdrive for overdrive, _ in pairs]
+        self.rate = [1.0 / delay for _, delay in pairs]
+        if self.overdrive[0] > 0:
+            self.overdrive.insert(0, 0.0)
+            self.rate.insert(0, 0.0)
+
+    @classmethod
+    def constant(cls, delay):
+        """One delay at every overdrive."""
+        return cls([(0.0, delay)])
+
+    def speed(self, overdrive):
+        """Progress toward the edge per second, negative on the near side."""
+        size = abs(overdrive)
+        if size >= self.overdrive[-1]:
+            rate = self.rate[-1]
+        else:
+            k = bisect.bisect_right(self.overdrive, size)
+            low, high = self.overdrive[k - 1], self.overdrive[k]
+            rate = self.rate[k - 1] + (self.rate[k] - self.rate[k - 1]) * (size - low) / (high - low)
+        if overdrive > 0:
+            return rate
+        return -rate if overdrive < 0 else 0.0
+
+    def at(self, overdrive):
+        """Delay after a step to this overdrive."""
+        return 1.0 / self.speed(overdrive)
+
+
+def ramp_delay(delay, rate, longest=1e-3):
+    """Delay after a crossing on a ramp of VOUT at rate, in V/s."""
+    progress = time = 0.0
+    while time < longest:
+        gain = delay.speed(rate * (time + TIME_STEP / 2)) * TIME_STEP
+        if progress + gain >= 1.0:
+            return time + TIME_STEP * (1.0 - progress) / gain
+        progress += gain
+        time += TIME_STEP
+    raise BurstError(f"no DET edge within {longest:g} s on a ramp of {rate:g} V/s")
+
+
+#------------------------------------------------------------
 # One output, period by period
 #------------------------------------------------------------
 class Output:
-    """Magnitude of VOUT and the detector's state between phase B steps."""
+    """Magnitude of VOUT, DET and the comparator's progress between phase B steps.
 
-    def __init__(self, m, slope, start, delay_start):
+    DET high means the output is shallower than the stop threshold was
+    last seen, so the overdrive is m - stop while DET is high and
+    start - m while it is low.
+    """
+
+    def __init__(self, m, slope, stop, start, delay_stop, delay_start, det=False):
         self.m = m
         self.slope = slope
+        self.stop = stop
         self.start = start
+        self.delay_stop = delay_stop
         self.delay_start = delay_start
-        self.det = False
-        self.pending = None
+        self.det = det
+        self.progress = 0.0
+
+    def overdrive(self):
+        return self.m - self.stop if self.det else self.start - self.m
 
     def advance(self, begin, end):
-        """Fall from begin to end, DET edges applied as they come due."""
+        """Fall from begin to end at the parked slope, DET edges applied as they come."""
         time = begin
-        while True:
-            if self.pending is not None and self.pending <= end:
-                due = max(self.pending, time)
-                self.m -= self.slope * (due - time)
-                time = due
+        while end - time > 1e-15:
+            overdrive = self.overdrive()
+
+            # idle comparator: jump to the crossing, if the output reaches it
+            if self.progress == 0.0 and overdrive <= 0:
+                if self.det:
+                    break
+                crossing = time - overdrive / self.slope
+                if crossing >= end:
+                    break
+                self.m -= self.slope * (crossing - time)
+                time = crossing
+                overdrive = 0.0
+
+            # the overdrive moves by the slope, up while DET is low
+            step = min(TIME_STEP, end - time)
+            moving = -self.slope if self.det else self.slope
+            delay = self.delay_stop if self.det else self.delay_start
+            gain = delay.speed(overdrive + moving * step / 2) * step
+            if self.progress + gain >= 1.0:
+                step *= (1.0 - self.progress) / gain
+                self.m -= self.slope * step
+                time += step
                 self.det = not self.det
-                self.pending = None
+                self.progress = 0.0
                 continue
-            if not self.det and self.pending is None:
-                crossing = time + max(0.0, self.m - self.start) / self.slope
-                if crossing <= end:
-                    self.pending = crossing + self.delay_start
-                    continue
-            break
+            self.progress = max(0.0, self.progress + gain)
+            self.m -= self.slope * step
+            time += step
         self.m -= self.slope * (end - time)
 
 
-def run(clock, stop, start, delay_stop, delay_start, ct, current, charge, cycle_supply,
-        dead=0.0, periods=WARM_UP + STEADY):
-    """Bursts from a start parked at the restart threshold on a rising edge.
+def run(clock, output, ct, charge, cycle_supply, dead=0.0, first_rise=0.0,
+        periods=WARM_UP + STEADY):
+    """Bursts from the output's state at time 0, with CLK rising at first_rise.
 
-    stop and start are the thresholds as magnitudes of VOUT, current the
-    drain on Ct. charge(m) is the charge that one phase B lands on Ct from
-    a magnitude m before it, and cycle_supply(m) what that cycle draws
-    from VDD beyond the parked current. Returns each burst's first phase
-    B, cycle count, supply charge, magnitude before its first step and
-    deepest magnitude, with the magnitude before the first step of the
-    burst that follows the last; or the settled cycle when the pump never
-    stops.
-
-    The stop threshold is compared with the output's mean over the cycle
-    after a step, half a period's drain short of the step. A comparator
-    slower than the ripple sees that mean, so the pump runs on every clock
-    from the boundary load up.
+    charge(m) is the charge that one phase B lands on Ct from a magnitude
+    m before it, and cycle_supply(m) what that cycle draws from VDD beyond
+    the parked current. Each burst holds the falling edge where pump_en
+    rose and the magnitude there, its first phase B, cycle count, supply
+    charge, magnitude before its first step and deepest magnitude. The
+    burst that follows the last is returned as next, up to its first
+    phase B; or the settled cycle when the pump never stops.
     """
-    if not stop > start:
-        raise BurstError(f"the stop threshold {stop:g} V is not beyond the start one {start:g} V")
-    if not current > 0:
+    if not output.stop > output.start:
+        raise BurstError(f"the stop threshold {output.stop:g} V is not beyond the start one "
+                         f"{output.start:g} V")
+    if not output.slope > 0:
         raise BurstError("a parked output with no drain never restarts")
     period = 1.0 / clock
     if not 0 <= dead < period / 2:
         raise BurstError(f"the dead time {dead:g} s does not fit half a period")
-    out = Output(start, current / ct, start, delay_start)
-    half_drain = out.slope * period / 2
-    out.pending = delay_start
     bursts = []
-    enable = previous = False
+    enable = False
+    time = 0.0
     for cycle in range(int(MAX_TIME * clock)):
-        time = cycle * period
-        out.advance(time, time + dead)
+        rise = first_rise + cycle * period
+        output.advance(time, rise + dead)
+        time = rise + dead
 
         # phase B
         if enable:
-            if not previous:
-                if len(bursts) == periods:
-                    return {"continuous": False, "bursts": bursts, "end": time, "low": out.m}
-                bursts.append({"start": time, "cycles": 0, "charge": 0.0, "low": out.m,
-                               "high": out.m})
             burst = bursts[-1]
+            if burst["cycles"] == 0:
+                burst["start"] = rise
+                burst["low"] = burst["high"] = output.m
+                if len(bursts) > periods:
+                    return {"continuous": False, "bursts": bursts[:-1], "next": burst}
             if burst["cycles"] >= MAX_BURST:
-                return {"continuous": True, "m": out.m, "charge": cycle_supply(out.m)}
-            burst["charge"] += cycle_supply(out.m)
-            out.m += charge(out.m) / ct
+                return {"continuous": True, "m": output.m, "charge": cycle_supply(output.m)}
+            burst["charge"] += cycle_supply(output.m)
+            output.m += charge(output.m) / ct
             burst["cycles"] += 1
-            burst["high"] = max(burst["high"], out.m)
-            if out.det and out.pending is None and out.m - half_drain >= stop:
-                out.pending = time + dead + delay_stop
-        previous = enable
+            burst["high"] = max(burst["high"], output.m)
 
         # pump_en from DET at the falling edge
-        out.advance(time + dead, time + period / 2)
-        enable = out.det
-        out.advance(time + period / 2, time + period)
+        fall = rise + period / 2
+        output.advance(time, fall)
+        time = fall
+        if output.det and not enable:
+            bursts.append({"enable": fall, "enable_m": output.m, "cycles": 0, "charge": 0.0})
+        enable = output.det
     raise BurstError(f"no burst period within {MAX_TIME:g} s")
 
 
@@ -124,19 +215,43 @@ def figures(result, clock, parked_supply):
         return {"mode": "continuous", "period": 1.0 / clock, "cycles": None,
                 "supply": result["charge"] * clock + parked_supply,
                 "shallowest": result["m"], "deepest": result["m"], "ripple": 0.0}
-    bursts = result["bursts"]
-    ends = [burst["start"] for burst in bursts[1:]] + [result["end"]]
-    lows = [burst["low"] for burst in bursts[1:]] + [result["low"]]
-    steady = list(zip(bursts, ends, lows))[-STEADY:]
-    span = steady[-1][1] - steady[0][0]["start"]
+    bursts = result["bursts"] + [result["next"]]
+    steady = list(zip(bursts[:-1], bursts[1:]))[-STEADY:]
+    span = steady[-1][1]["start"] - steady[0][0]["start"]
     return {
         "mode": "burst",
         "period": span / len(steady),
-        "cycles": sum(burst["cycles"] for burst, _, _ in steady) / len(steady),
-        "supply": sum(burst["charge"] for burst, _, _ in steady) / span + parked_supply,
-        "shallowest": min(low for _, _, low in steady),
-        "deepest": max(burst["high"] for burst, _, _ in steady),
-        "ripple": max(burst["high"] - low for burst, _, low in steady),
+        "cycles": sum(burst["cycles"] for burst, _ in steady) / len(steady),
+        "supply": sum(burst["charge"] for burst, _ in steady) / span + parked_supply,
+        "shallowest": min(after["low"] for _, after in steady),
+        "deepest": max(burst["high"] for burst, _ in steady),
+        "ripple": max(burst["high"] - after["low"] for burst, after in steady),
+    }
+
+
+#------------------------------------------------------------
+# Figures of one period, as the burst deck takes them
+#------------------------------------------------------------
+def first_period(result, parked_supply, cwell):
+    """The first burst's period, from its pump_en rise to the next one.
+
+    The supply holds the charge that the load's well diode draws from VDD
+    as the output ends the period deeper than it began it, since the
+    period does not return to its starting level.
+    """
+    if result["continuous"]:
+        raise BurstError("the pump runs on every clock, so no first burst period ends")
+    first, after = result["bursts"][0], (result["bursts"][1:] + [result["next"]])[0]
+    span = after["enable"] - first["enable"]
+    well = cwell * (after["enable_m"] - first["enable_m"])
+    return {
+        "mode": "burst",
+        "period": span,
+        "cycles": first["cycles"],
+        "supply": (first["charge"] + well) / span + parked_supply,
+        "shallowest": after["low"],
+        "deepest": first["high"],
+        "ripple": first["high"] - after["low"],
     }
 
 
@@ -146,10 +261,12 @@ def figures(result, clock, parked_supply):
 class Burst:
     """The continuous model at one corner with its detector and park.
 
-    detector holds the thresholds as ratios of VDD, the delay from each
-    crossing to its DET edge, the detector's supply and divider currents.
-    parked holds the supply current of the logic and drivers with pump_en
-    low and the leakage into VOUT and VNEG at the middle of the band.
+    detector holds the thresholds as ratios of VDD, the delays from each
+    crossing to its DET edge against the overdrive ("fall" for the stop
+    threshold, "rise" for the restart one), the detector's supply and
+    divider currents. parked holds the supply current of the logic and
+    drivers with pump_en low and the leakage into VOUT and VNEG at the
+    middle of the band.
     """
 
     def __init__(self, pump, detector, parked):
@@ -158,8 +275,8 @@ class Burst:
         self.clock = pump.f0
         self.stop = detector["stop_ratio"] * self.vdd
         self.start = detector["start_ratio"] * self.vdd
-        self.delay_stop = detector["delay_stop"]
-        self.delay_start = detector["delay_start"]
+        self.delay_stop = Delay(detector["delays"]["fall"])
+        self.delay_start = Delay(detector["delays"]["rise"])
         self.i_div = detector["divider"]
         self.i_leak = parked["leak"]
         self.i_parked = parked["supply"] + detector["supply"]
@@ -172,7 +289,8 @@ class Burst:
         middle = (self.stop + self.start) / 2
         t_a, t_b = pump.conduction(self.vdd, middle, self.clock)
         self.dead = (1.0 / self.clock - t_a - t_b) / 2
-        self.ct = pump.cout + float(pump.cwell(self.vdd + middle))
+        self.cwell = float(pump.cwell(self.vdd + middle))
+        self.ct = pump.cout + self.cwell
         self.i_static = pump.at(pump.leak_vdd, self.vdd, middle)
         running = (pump.vneg_current(self.vdd, middle, self.clock)
                    + pump.vdd_current(self.vdd, middle, self.clock))
@@ -211,11 +329,17 @@ class Burst:
         rise = (conductance * (self.v_nl - m) + drain) / (self.ct + conductance)
         return self.ct * rise, conductance * (self.v_nl - m - rise)
 
+    def output(self, i_load, m, det):
+        slope = (i_load + self.i_div + self.i_leak) / self.ct
+        return Output(m, slope, self.stop, self.start, self.delay_stop, self.delay_start, det)
+
+    def bursts(self, output, first_rise=0.0, periods=WARM_UP + STEADY):
+        return run(self.clock, output, self.ct, lambda m: self.step(m)[0],
+                   lambda m: self.step(m)[1] + self.q_o, self.dead, first_rise, periods)
+
     def at(self, i_load):
-        result = run(self.clock, self.stop, self.start, self.delay_stop, self.delay_start,
-                     self.ct, i_load + self.i_div + self.i_leak,
-                     lambda m: self.step(m)[0],
-                     lambda m: self.step(m)[1] + self.q_o, self.dead)
+        """Settled periods, from a start parked at the restart threshold on a rising edge."""
+        result = self.bursts(self.output(i_load, self.start, det=False))
         point = figures(result, self.clock, self.i_parked)
         if point["mode"] == "continuous":
             continuous = self.pump.operating_point(i_load=i_load)
@@ -226,12 +350,24 @@ class Burst:
         point["ratio"] = point["shallowest"] / self.vdd
         return point
 
+    def first(self, i_load, ratio, first_rise):
+        """The burst deck's period: parked at ratio VDD with DET high, CLK rising at first_rise."""
+        m = ratio * self.vdd
+        if not m < self.stop:
+            raise BurstError(f"a start at {ratio:g} VDD is not shallower than the stop threshold")
+        result = self.bursts(self.output(i_load, m, det=True), first_rise, periods=1)
+        point = first_period(result, self.i_parked, self.cwell)
+        point["iload"] = i_load
+        point["ratio"] = point["shallowest"] / self.vdd
+        return point
+
     def sweep(self, loads):
         return [self.at(float(i_load)) for i_load in loads]
 
     def parameters(self):
-        return {"stop": self.stop, "start": self.start, "delay_stop": self.delay_stop,
-                "delay_start": self.delay_start, "i_div": self.i_div, "i_leak": self.i_leak,
-                "i_parked": self.i_parked, "i_static": self.i_static, "v_nl": self.v_nl,
-                "r_out": self.r_out, "ct": self.ct, "dead": self.dead, "q_o": self.q_o,
+        return {"stop": self.stop, "start": self.start,
+                "delay_stop": self.delay_stop.pairs, "delay_start": self.delay_start.pairs,
+                "i_div": self.i_div, "i_leak": self.i_leak, "i_parked": self.i_parked,
+                "i_static": self.i_static, "v_nl": self.v_nl, "r_out": self.r_out,
+                "ct": self.ct, "cwell": self.cwell, "dead": self.dead, "q_o": self.q_o,
                 "i_boundary": self.i_boundary, "clock": self.clock}

@@ -95,21 +95,48 @@ def load_deck(root, header, cells, top):
     return "\n".join(out) + "\n"
 
 
+def clock_pulse(lines, deck):
+    """Delay, rise, fall, width and period of a deck's vclk pulse."""
+    clock = next((line for line in lines if line.lower().startswith("vclk")), None)
+    if clock is None:
+        raise MeasureError(f"benches/{deck} has no vclk line")
+    match = re.search(r"pulse\s*\(([^)]*)\)", clock, re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"the clock of benches/{deck} is not a pulse")
+    fields = match[1].split()
+    if len(fields) != 7:
+        raise MeasureError(f"the clock pulse of benches/{deck} needs seven fields")
+    return tuple(spice_number(field) for field in fields[2:])
+
+
+def burst_conditions(root):
+    """Start ratio and clock of benches/burst.sp.
+
+    The model takes CLK's edges at the middle of each transition, and its
+    falling edges half a period after its rising ones.
+    """
+    lines = _lines(Path(root) / "benches/burst.sp")
+    delay, rise, fall, width, period = clock_pulse(lines, "burst.sp")
+    if abs(rise + width + fall / 2 - rise / 2 - period / 2) > 0.01 * period:
+        raise MeasureError("the clock of benches/burst.sp is not high for half its period")
+    start = None
+    for line in lines:
+        match = re.match(r"^\.param\s+kstart\s*=\s*(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if match:
+            start = spice_number(match[1])
+    if start is None:
+        raise MeasureError("benches/burst.sp has no .param kstart")
+    return {"kstart": start, "first_rise": delay + rise / 2, "period": period}
+
+
 def load_conditions(root):
     """Clock and well load of benches/load.sp: period, edges and diode area."""
     folder = Path(root) / "benches"
     lines = _lines(folder / "load.sp")
-    clock = next((line for line in lines if line.lower().startswith("vclk")), None)
+    delay, rise, fall, width, period = clock_pulse(lines, "load.sp")
     load = next((line for line in lines if line.lower().startswith("xload")), None)
-    if clock is None or load is None:
-        raise MeasureError("benches/load.sp has no vclk or xload line")
-    match = re.search(r"pulse\s*\(([^)]*)\)", clock, re.IGNORECASE)
-    if not match:
-        raise MeasureError("the clock of benches/load.sp is not a pulse")
-    fields = match[1].split()
-    if len(fields) != 7:
-        raise MeasureError("the clock pulse of benches/load.sp needs seven fields")
-    delay, rise, fall, width, period = (spice_number(field) for field in fields[2:])
+    if load is None:
+        raise MeasureError("benches/load.sp has no xload line")
     area = re.search(r"\barea=(\S+)", load)
     if not area:
         raise MeasureError("the well load of benches/load.sp has no area")
@@ -541,3 +568,91 @@ def parked_deck(root, header, cells, vpark):
         "",
     ]
     return "\n".join(deck)
+
+
+#------------------------------------------------------------
+# Detector delay deck
+#------------------------------------------------------------
+# VOUT steps past each threshold, overdrives in volts of VOUT
+DELAY_OVERDRIVES = (1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3)
+DELAY_MARGIN = 10e-3
+DELAY_RESET = 60e-3
+DELAY_MOVE = 1e-6
+DELAY_RESET_HOLD = 3e-6
+DELAY_SETTLE = 6e-6
+DELAY_EDGE = 50e-9
+DELAY_HOLD = 10e-6
+
+
+def delay_steps(stop, start, overdrives=DELAY_OVERDRIVES):
+    """PWL points of VOUT and one record a step, thresholds as levels of VOUT.
+
+    Each step is set up from the far side of the other threshold, so that
+    DET starts in the state that the step ends, and then waits at the
+    margin before the threshold that it crosses.
+    """
+    points = [(0.0, start + DELAY_RESET)]
+    steps = []
+    time = 0.0
+    for edge, threshold, reset, sense in (("fall", stop, start + DELAY_RESET, -1),
+                                          ("rise", start, stop - DELAY_RESET, 1)):
+        for overdrive in overdrives:
+            before = threshold - sense * DELAY_MARGIN
+            after = threshold + sense * overdrive
+            time += DELAY_MOVE
+            points.append((time, reset))
+            time += DELAY_RESET_HOLD
+            points.append((time, reset))
+            time += DELAY_MOVE
+            points.append((time, before))
+            time += DELAY_SETTLE
+            points.append((time, before))
+            steps.append({"edge": edge, "threshold": threshold, "overdrive": overdrive,
+                          "from": time, "to": time + DELAY_EDGE + DELAY_HOLD})
+            time += DELAY_EDGE
+            points.append((time, after))
+            time += DELAY_HOLD
+            points.append((time, after))
+    return points, steps
+
+
+def detector_circuit(root):
+    """The detector and its output loads, as benches/det.sp holds them."""
+    lines = _lines(Path(root) / "benches/det.sp")
+    first = next((n for n, line in enumerate(lines) if line.lower().startswith("xdut")), None)
+    last = next((n for n, line in enumerate(lines) if line.lower().startswith(".control")), None)
+    if first is None or last is None or last < first:
+        raise MeasureError("benches/det.sp has no xdut line ahead of its control block")
+    return lines[first:last]
+
+
+def delay_deck(root, header, cells, stop, start, table):
+    """wv_det alone, VOUT stepped in 50 ns to each overdrive past each threshold."""
+    points, steps = delay_steps(stop, start)
+    pwl = "\n".join(f"+ {time:.6g} {level:.6g}" for time, level in points)
+    deck = [
+        "* Model parameters: detector delay against overdrive",
+        f".include {header}",
+        f".include {cells}",
+        f".include {Path(root).resolve()}/netlist/wireloads.spice",
+        "",
+        "vsup   vsrc   0      {vdd}",
+        "rsup   vsrc   vdd    1",
+        "cdec   vdd    0      10n",
+        "vstep  vout   0      pwl(",
+        pwl,
+        "+ )",
+        "",
+        *detector_circuit(root),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vout) v(det) v(vdd)",
+        f"tran 5n {points[-1][0]:.6g} 0 20n",
+        f"wrdata {table} v(vout) v(det) v(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(deck), steps
