@@ -180,7 +180,7 @@ def serial_runs(env, conditions, top):
     deck = netlists.burst_conditions(ROOT)
     if abs(deck["period"] * burst.clock - 1) > 1e-6:
         raise MeasureError("benches/burst.sp runs CLK at another period than benches/load.sp")
-    loaded = burst.first(BURST_LOAD, deck["kstart"], deck["first_rise"])
+    loaded = burst.deck(BURST_LOAD, deck["kstart"], deck["first_rise"])
 
     # whole circuit: the load deck on the corner's cells
     load_deck = write(folder, "load.sp", netlists.load_deck(ROOT, header, cells, top))
@@ -247,7 +247,7 @@ def serial_runs(env, conditions, top):
         "corner": env["corner"], "vdd": vdd, "transistors": source,
         "figures": figures, "parameters": parameters, "operating_point": point,
         "detector": detector, "parked": parked, "burst": burst.parameters(),
-        "sweeps": sweeps, "burst_first_2u": loaded,
+        "sweeps": sweeps, "burst_deck_2u": loaded,
     }
     return figures, record
 

@@ -232,26 +232,29 @@ def figures(result, clock, parked_supply):
 #------------------------------------------------------------
 # Figures of one period, as the burst deck takes them
 #------------------------------------------------------------
-def first_period(result, parked_supply, cwell):
-    """The first burst's period, from its pump_en rise to the next one.
+def deck_period(result, parked_supply, cwell, index=0):
+    """One burst's period, from its pump_en rise to the next one, counted from 0.
 
     The supply holds the charge that the load's well diode draws from VDD
     as the output ends the period deeper than it began it, since the
     period does not return to its starting level.
     """
     if result["continuous"]:
-        raise BurstError("the pump runs on every clock, so no first burst period ends")
-    first, after = result["bursts"][0], (result["bursts"][1:] + [result["next"]])[0]
-    span = after["enable"] - first["enable"]
-    well = cwell * (after["enable_m"] - first["enable_m"])
+        raise BurstError("the pump runs on every clock, so no burst period ends")
+    bursts = result["bursts"] + [result["next"]]
+    if index + 1 >= len(bursts):
+        raise BurstError(f"burst {index} has no following burst in the run")
+    burst, after = bursts[index], bursts[index + 1]
+    span = after["enable"] - burst["enable"]
+    well = cwell * (after["enable_m"] - burst["enable_m"])
     return {
         "mode": "burst",
         "period": span,
-        "cycles": first["cycles"],
-        "supply": (first["charge"] + well) / span + parked_supply,
+        "cycles": burst["cycles"],
+        "supply": (burst["charge"] + well) / span + parked_supply,
         "shallowest": after["low"],
-        "deepest": first["high"],
-        "ripple": first["high"] - after["low"],
+        "deepest": burst["high"],
+        "ripple": burst["high"] - after["low"],
     }
 
 
@@ -350,13 +353,13 @@ class Burst:
         point["ratio"] = point["shallowest"] / self.vdd
         return point
 
-    def first(self, i_load, ratio, first_rise):
-        """The burst deck's period: parked at ratio VDD with DET high, CLK rising at first_rise."""
+    def deck(self, i_load, ratio, first_rise, index=0):
+        """A period of the burst deck, parked at ratio VDD with DET high, CLK rising at first_rise."""
         m = ratio * self.vdd
         if not m < self.stop:
             raise BurstError(f"a start at {ratio:g} VDD is not shallower than the stop threshold")
-        result = self.bursts(self.output(i_load, m, det=True), first_rise, periods=1)
-        point = first_period(result, self.i_parked, self.cwell)
+        result = self.bursts(self.output(i_load, m, det=True), first_rise, periods=index + 1)
+        point = deck_period(result, self.i_parked, self.cwell, index)
         point["iload"] = i_load
         point["ratio"] = point["shallowest"] / self.vdd
         return point

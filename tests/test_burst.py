@@ -8,7 +8,7 @@ import pytest
 
 from model import blocks, netlists
 from model.bench import burst_bench
-from model.burst import (Burst, BurstError, Delay, Output, figures, first_period, ramp_delay,
+from model.burst import (Burst, BurstError, Delay, Output, deck_period, figures, ramp_delay,
                          run)
 from model.measure import MeasureError, parse_figures
 from model.pump import Pump
@@ -147,7 +147,7 @@ def test_the_burst_decks_period_from_its_start():
                     Delay.constant(0.2e-6), det=True)
     result = run(CLOCK, output, CT, lambda m: 13e-12, lambda m: 16e-12, first_rise=0.5e-6,
                  periods=1)
-    point = first_period(result, 0.3e-6, 0.5e-9)
+    point = deck_period(result, 0.3e-6, 0.5e-9)
     assert [burst["enable"] for burst in result["bursts"]] == pytest.approx([1e-6], abs=1e-12)
     assert result["next"]["enable"] == pytest.approx(13e-6, abs=1e-12)
     assert point["cycles"] == 1
@@ -155,6 +155,20 @@ def test_the_burst_decks_period_from_its_start():
     assert point["supply"] == pytest.approx(16.5e-12 / 12e-6 + 0.3e-6, rel=1e-9)
     assert point["shallowest"] == pytest.approx(0.999, abs=1e-9)
     assert point["ripple"] == pytest.approx(12e-3, abs=1e-9)
+
+    # the second period needs a run that reaches the third burst
+    with pytest.raises(BurstError, match="no following burst"):
+        deck_period(result, 0.3e-6, 0.5e-9, index=1)
+    output = Output(0.9995, 1e3, 1.010, 1.000, Delay.constant(0.2e-6),
+                    Delay.constant(0.2e-6), det=True)
+    result = run(CLOCK, output, CT, lambda m: 13e-12, lambda m: 16e-12, first_rise=0.5e-6,
+                 periods=2)
+    # From 0.999 V at 13.5 us the step reaches 1.012 V. The output is back
+    # at 1.000 V at 25.5 us, DET rises at 25.7 us and pump_en at 26 us, at
+    # 0.9995 V again, so the well draws nothing over the period.
+    point = deck_period(result, 0.3e-6, 0.5e-9, index=1)
+    assert point["period"] == pytest.approx(13e-6, rel=1e-9)
+    assert point["supply"] == pytest.approx(16e-12 / 13e-6 + 0.3e-6, rel=1e-9)
 
 
 def test_a_band_in_the_wrong_order_raises():
