@@ -383,13 +383,52 @@ stays at 0.928 VDD, above the threshold of 0.9305 VDD (clean-clone CI run at com
 These loads of the plan sit at or just above the boundary loads, which the plan had put at
 about 21 and 25 uA from the first estimate of the threshold.
 
-In the whole circuit DET falls 2.1 to 2.9 us after the tap crosses 0 V, against 0.43 us for
+In the whole circuit DET fell 2.1 to 2.9 us after the tap crossed 0 V, against 0.43 us for
 a step in the detector bench (a 62 us transient of the burst bench at 2 uA and tt with the
-tap saved, netlists of commit fc72f94, extracted core). The tap follows its divider line
-within 0.2 mV throughout, so the delay lies in the comparator. Each burst therefore runs about
-two cycles past the stop threshold, to about -0.945 VDD, and the ripple at 2 uA is 89 mV
-where hysteresis and one phase B step would give about 55 mV. VOUT jumps by 10 to 20 mV at
-the start of each phase B, and the compensated divider passes these spikes to the tap, so
-each cycle pushes the slow comparator back. This is the likely cause, and it has not been
-shown by a run of its own. A low-pass filter of about 1 us at the comparator's input is the
-next step, with the detector bench taking the same spikes.
+tap saved, netlists of commit fc72f94, extracted core). Each burst therefore ran about two
+cycles past the stop threshold. The spikes of VOUT at each phase B were taken for the cause.
+Note 20 gives the real one, which lay in the bench.
+
+20 Detector start in the whole-circuit benches
+----------------------------------------------
+
+The whole-circuit benches start with uic and set only the detector's tap. The comparator's
+tail is fed through Rtail (about 24 Mohm) into the input pair's own n-well, so from 0 V it
+takes several microseconds to bias, and until then the comparator is slow. In the first
+burst at tt DET fell 3.2 us after the stop crossing with the tap at -30 mV, and the burst
+ran five cycles, while wv_det alone driven with the same VOUT waveform fell 0.37 us after it
+from its operating point. C12 had put this down to the circuit.
+
+scripts/det_ic.py now runs wv_det alone at its operating point with the kit's cards of each
+corner, at every supply that a row sets and at each deck's starting VOUT, and writes every
+node of the detector (resistor segments, both comparators and the outputs) into build/det.
+The file picks its case inside the deck from the kit's process and resistor parameters, the
+supply and the deck's vstart, and stops the run when none fits. With it, DET falls 0.47,
+0.86 and 0.32 us after the crossing in the first burst at 2 uA at tt, ss_cold and ff_hot, and
+the burst runs three, three and two cycles (burst bench, extracted core, commit a19e8de). The
+no-load period at tt fell from 481 to 199 us and its supply current rose from 0.655 to
+0.799 uA, because each burst now ends after two cycles and the bursts come more often, so the
+parked current weighs more.
+
+21 Supply fall while parked
+---------------------------
+
+The load's well diode ties VOUT to VDD. A fall of VDD from 1.98 to 1.62 V in 1 us took a
+parked VOUT from -1.942 to -2.162 V at ff_hot, and 40 us later it was still below -1.98 V
+with pump_en low (supply-fall bench, case a, before the change, commit 03fcf91), because
+nothing but the divider and the leakage lifts a parked output.
+
+wv_det now has a second comparison, DEEP, on a tap of the same divider at 1.021/2.021 of its
+length from VOUT. Its comparator copies the first one with a tail of four res_high_po
+segments of 19,250 um, and the sequencer runs the pump in burst mode while DEEP is high. Its
+point was first put at -1.025 VDD. The review of the change (design review, section 7, E1)
+showed that a parked output started at the continuous no-load level after a mode change can
+be taken just below -1.98 V by a dip of VDD to about 1.94 V without reaching that point, so
+the point is -1.02 VDD. The divider is 1.25 times longer (about 40 Mohm), so that DEEP's
+current fits inside det_idd_na. The first comparator's tail is unchanged.
+
+The first version of the supply-fall bench stopped and resumed its transient to see the pump
+park again. At ss_cold a resume dropped every state flip-flop of the sequencer within one
+0.9 ns step, with CLK low and RST_N steady, so the sequencer went back to RESET and the hold
+device tied VOUT to ground (note 3). The bench and the burst bench now run one transient
+each, with no resume.
