@@ -77,10 +77,11 @@ mismatch: all
 	signoff sim benches/mismatch.toml load -j 2 --out build/mismatch; \
 	  status=$$?; python3 scripts/mismatch_table.py build/mismatch || status=1; exit $$status
 
-# burst bench at no load, one period a corner, outside CI
+# burst bench at no load, one period a corner, outside CI. The first period
+# serves, since the start settles within a microsecond of it.
 burst-noload: all
 	@pids=""; for run in tt:400u ff_hot:200u ss_cold:900u; do \
-	  signoff sim signoff/wilvane.toml burst --corner $${run%%:*} --at iload=0 --at tmax=$${run#*:} \
+	  signoff sim signoff/wilvane.toml burst --corner $${run%%:*} --at iload=0 --at nperiod=1 --at tmax=$${run#*:} \
 	    --out build/burst_noload/$${run%%:*} > build/burst_noload_$${run%%:*}.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	tail -n 3 build/burst_noload_*.log; exit $$status

@@ -5,12 +5,14 @@
 .include load.inc
 .include ../build/seq/wv_seq_burst.ic
 
-* load current, start ratio and the longest transient
-.param iload  = 2u
-.param kstart = 0.9165
-.param tmax   = 36u
-.csparam iload_a = {iload}
-.csparam tmax_s  = {tmax}
+* load current, start ratio, the period taken and the longest transient
+.param iload   = 2u
+.param kstart  = 0.9165
+.param nperiod = 2
+.param tmax    = 52u
+.csparam iload_a  = {iload}
+.csparam nperiod_n = {nperiod}
+.csparam tmax_s   = {tmax}
 
 vsup   vsrc  0     {vdd}
 rsup   vsrc  vdd   1
@@ -53,20 +55,23 @@ save v(vout) v(vsrc) v(clk) i(vsup) i(vidd) v(xdut.pump_en) v(xdut.det)
 
 * One transient to tmax, with no stop and resume: a resume can drop the
 * kit flip-flops of the sequencer in one time step with CLK and RST_N
-* steady. tmax must reach 1 us past the second burst start.
+* steady. tmax must reach 1 us past the start that ends the period.
 tran 2n $&tmax_s 0 10n uic
 let vddv = vecmax(v(vsrc))
 let tlimit = 0.999 * tmax_s
 
-* first burst start, its end, then the second burst start, each at
-* 0.8 V on PUMP_EN, between the rails at every corner. A start that
-* never comes keeps the value set before its measure.
+* Start of burst nperiod, its end, then the next burst's start, each at
+* 0.8 V on PUMP_EN, between the rails at every corner. The first period
+* is left out because the nodes that uic leaves at 0 V (the shifters'
+* outputs among them) settle during it. A start that never comes keeps
+* the value set before its measure.
+let n_next = nperiod_n + 1
 let t_start1 = tmax_s
 let t_park = 0
 let t_start2 = tmax_s
-meas tran t_start1 when v(xdut.pump_en)=0.8 rise=1
-meas tran t_park when v(xdut.pump_en)=0.8 fall=1
-meas tran t_start2 when v(xdut.pump_en)=0.8 rise=2
+meas tran t_start1 when v(xdut.pump_en)=0.8 rise=$&nperiod_n
+meas tran t_park when v(xdut.pump_en)=0.8 fall=$&nperiod_n
+meas tran t_start2 when v(xdut.pump_en)=0.8 rise=$&n_next
 let t_end = t_start2 + 1u
 let t_low = t_park - 1u
 
@@ -85,7 +90,7 @@ if t_end >= tlimit
   let end_ripple_mv = (vend_hi - vend_lo) * 1000
   echo "end_ratio = $&end_ratio"
   echo "end_ripple_mv = $&end_ripple_mv"
-  echo "error: no second burst start 1 us before the end of the transient"
+  echo "error: the period did not end 1 us before the end of the transient"
 else
   if t_park <= t_start1
     echo "error: the first burst did not end"
