@@ -11,10 +11,11 @@ capacitor is charged to VDD in one phase and turned over onto a 300 pF output ca
 other, both cap_mim_m3_1 arrays on chip. The pump's own rail VNEG reaches the wells (VOUT)
 through a bulk switch that holds them at ground while the pump charges, then joins them through
 a weak path of 10 to 20 kohm and later through a strong switch whose gate rises slowly. A
-sequencer of 42 sky130_fd_sc_hd cells times these stages from the pump clock and reports READY
+sequencer of 41 sky130_fd_sc_hd cells times these stages from the pump clock and reports READY
 once the strong switch is on. With BURST high, a level detector (wv_det) lets the sequencer
 stop the pump in RUN while VOUT is deeper than -0.93 VDD, so that at light load the pump runs
-in short bursts (section 7).
+in short bursts, and run it again while VOUT is deeper than -1.02 VDD after a fall of the
+supply (section 7).
 
 The blocks and their signals are shown below.
 
@@ -32,7 +33,7 @@ The blocks and their signals are shown below.
             | wv_seq  |-------------->| wv_ls |-->| wv_bulk |-+
     RST_N ->|         |  STRONG       |  x3   |   |         |-----+-----> VOUT (wells)
     BURST ->|         |--> READY      +-------+   +---------+     |
-            |         |      DET      +--------+                  |
+            |         |  DET, DEEP    +--------+                  |
             |         |<--------------| wv_det |<-----------------+
             +---------+   (0..VDD)    +--------+  divider VDD-VOUT
 

@@ -21,7 +21,7 @@ CLK -+->| wv_drvp |---------------------------------->|         |-------| wv_cfl
         | wv_seq  |-------------->| wv_ls |-->| wv_bulk |-+
 RST_N ->|         |  STRONG       |  x3   |   |         |-----+-----> VOUT (wells)
 BURST ->|         |--> READY      +-------+   +---------+     |
-        |         |      DET      +--------+                  |
+        |         |  DET, DEEP    +--------+                  |
         |         |<--------------| wv_det |<-----------------+
         +---------+   (0..VDD)    +--------+  divider VDD-VOUT
 ```
@@ -114,8 +114,8 @@ Conditions of use:
 - RST_N must be low while VDD ramps, and VOUT then peaks at up to +0.48 V (ss_cold, 10 us
   ramp, extracted layout, the CI run above). RST_N must also be low before VDD falls.
 - The clock must keep running while VOUT is in use.
-- While the pump is parked in burst mode, VDD must not fall by more than 0.2 V (the ramp
-  clamp's oxide, by hand calculation).
+- For about 0.1 ms after VDD rises, DEEP's bias settles and DEEP may read high, which only
+  runs the pump (det_powerup block bench, outside CI).
 
 The corner crossings (`make crossings`) and a 30-sample mismatch run of the load bench
 (`make mismatch`) were run once, outside CI, and are recorded in doc/corners.rst.
@@ -152,16 +152,18 @@ with the VNEG p-well and the hold device's VOUT p-well each in a deep n-well rin
 | wv_bulk   | hold VOUT-GND (body on VOUT), weak switch with 12 kohm res_high_po, strong switch with its gate raised through 1.5 Mohm, ramp clamp (nfet_01v8_lvt diode VOUT-GND) |
 | wv_cfly   | 111 cap_mim_m3_1 units of 30 x 30 um, bottom plate on CFP with its estimate                                                                                        |
 | wv_cout   | 167 cap_mim_m3_1 units of 30 x 30 um, bottom plate on GND                                                                                                          |
-| wv_det    | res_high_po divider VDD-VOUT of 32 Mohm compensated by cap_mim_m3_1, comparator of the tap against GND with switched-tap hysteresis, output DET                    |
-| wv_seq    | rtl/wv_seq.sv, synthesised by Yosys to 42 sky130_fd_sc_hd cells (12 dfrtp_1, 1 dfrtn_1)                                                                            |
+| wv_det    | res_high_po divider VDD-VOUT of 40 Mohm compensated by cap_mim_m3_1, comparator of its tap against GND with switched-tap hysteresis (DET), second comparator at -1.02 VDD (DEEP) |
+| wv_seq    | rtl/wv_seq.sv, synthesised by Yosys to 41 sky130_fd_sc_hd cells (12 dfrtp_1, 1 dfrtn_1)                                                                            |
 
 The sequencer steps RESET, CHARGE (hold on, 16 cycles), GAP (1 cycle), WEAK (32 cycles) and
 RUN (weak and strong on, READY high). Every flip-flop resets asynchronously from RST_N, HOLD
 is decoded from RST_N through gates, and the release passes two flip-flops on CLK. pump_en
 comes from a flip-flop on the falling edge of CLK. It is set in CHARGE, GAP and WEAK, and in
-RUN while the synchronised BURST is low. With BURST high in RUN it samples DET directly, so
-the pump stops in phase A while VOUT is deeper than -0.93 VDD and restarts once VOUT has
-risen past about -0.918 VDD. BURST passes two flip-flops on CLK, reset to off.
+RUN while the synchronised BURST is low. With BURST high in RUN it samples DET or DEEP
+directly, so the pump stops in phase A while VOUT is deeper than -0.93 VDD, restarts once VOUT
+has risen past about -0.918 VDD, and runs again while VOUT is deeper than -1.02 VDD, which
+only a fall of VDD under a parked pump can cause. BURST passes two flip-flops on CLK, reset
+to off.
 
 ## 4 Building and sign-off
 
