@@ -176,11 +176,11 @@ def serial_runs(env, conditions, top):
         raise MeasureError("the model forms no burst period at no load or at "
                            f"{BURST_LOAD * 1e6:g} uA")
 
-    # the burst deck's own period, from its start
+    # the burst deck's own period, counted from its start
     deck = netlists.burst_conditions(ROOT)
     if abs(deck["period"] * burst.clock - 1) > 1e-6:
         raise MeasureError("benches/burst.sp runs CLK at another period than benches/load.sp")
-    loaded = burst.deck(BURST_LOAD, deck["kstart"], deck["first_rise"])
+    loaded = burst.deck(BURST_LOAD, deck["kstart"], deck["first_rise"], index=deck["nperiod"] - 1)
 
     # whole circuit: the load deck on the corner's cells
     load_deck = write(folder, "load.sp", netlists.load_deck(ROOT, header, cells, top))
@@ -234,6 +234,11 @@ def serial_runs(env, conditions, top):
         "parked_na": parked["supply"] * 1e9,
         "parked_leak_na": parked["leak"] * 1e9,
         "parked_well_na": parked["well"] * 1e9,
+        "tail_supply_pc": parked["tail_supply"] * 1e12,
+        "tail_output_pc": parked["tail_output"] * 1e12,
+        "tail_supply_late_pc": parked["tail_supply_late"] * 1e12,
+        "tail_output_late_pc": parked["tail_output_late"] * 1e12,
+        "model_2u_nperiod": deck["nperiod"],
         "burst_ct_pf": burst.ct * 1e12,
         "burst_rout_kohm": burst.r_out / 1e3,
         "burst_qo_pc": burst.q_o * 1e12,

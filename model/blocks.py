@@ -163,6 +163,8 @@ DETECTOR_FIGURES = ("stop_ratio", "start_ratio", "ramp_fall_us", "ramp_rise_us",
                     "divider_na")
 PARKED_FIGURES = ("parked_na", "parked_first_na", "parked_last_na", "leak_na", "well_na",
                   "pump_en_max")
+TAIL_FIGURES = ("burst_en_max", "tail_en_max", "tail_supply_pc", "tail_supply_first_pc",
+                "tail_hold_pc", "tail_hold_first_pc", "tail_us")
 
 
 def detector(figures):
@@ -209,8 +211,16 @@ def detector_delays(table, steps):
 
 
 def parked(figures):
-    """Supply current and leakage of the parked logic, drivers and core."""
+    """Supply current and leakage of the parked logic, drivers and core, and a burst's tail.
+
+    The tail is the charge beyond the parked currents that the park after
+    a burst draws from VDD and takes out of VOUT, over the run's window.
+    The second half of the window is kept as well, to show how far the
+    tail has decayed.
+    """
     supply, first, last, leak, well, enable = require(figures, PARKED_FIGURES)
+    burst, after, q_supply, q_supply_first, q_hold, q_hold_first, window = require(
+        figures, TAIL_FIGURES)
     if enable > 0.5:
         raise MeasureError(f"pump_en rose to {enable:.3g} VDD in the parked run")
     if abs(first - last) > 0.05 * abs(last) + 2.0:
@@ -218,4 +228,19 @@ def parked(figures):
                            f"{last:.4g} nA")
     if not supply > 0:
         raise MeasureError(f"parked supply current reads {supply:.4g} nA")
-    return {"supply": supply * 1e-9, "leak": leak * 1e-9, "well": well * 1e-9}
+    if burst < 0.5:
+        raise MeasureError(f"pump_en reached only {burst:.3g} VDD with DET high")
+    if after > 0.5:
+        raise MeasureError(f"pump_en rose to {after:.3g} VDD in the park after the burst")
+    if not window > 0:
+        raise MeasureError(f"the tail's window reads {window:.4g} us")
+    window *= 1e-6
+    i_supply, i_leak = supply * 1e-9, leak * 1e-9
+    return {
+        "supply": i_supply, "leak": i_leak, "well": well * 1e-9,
+        "tail_supply": q_supply * 1e-12 - i_supply * window,
+        "tail_output": q_hold * 1e-12 - i_leak * window,
+        "tail_supply_late": (q_supply - q_supply_first) * 1e-12 - i_supply * window / 2,
+        "tail_output_late": (q_hold - q_hold_first) * 1e-12 - i_leak * window / 2,
+        "tail_window": window,
+    }

@@ -8,7 +8,9 @@ come at whole periods from the first and falling edges half a period
 later. Parked, m falls at (I_load + I_div + I_leak) / Ct. pump_en is the
 level of DET at each falling edge, and with pump_en high the next rising
 edge starts a phase B, which lands its charge on Ct a dead time after the
-edge.
+edge. Each burst leaves a tail in the park that follows it, from the
+rising edge after pump_en falls: a charge drawn from VDD and a charge
+taken out of the output, both beyond the parked currents.
 
 DET's comparator moves toward its next edge at 1 / delay(overdrive),
 with the delay that a step of VOUT to that overdrive gives, and back at
@@ -154,12 +156,14 @@ class Output:
 
 
 def run(clock, output, ct, charge, cycle_supply, dead=0.0, first_rise=0.0,
-        periods=WARM_UP + STEADY):
+        periods=WARM_UP + STEADY, tail_supply=0.0, tail_output=0.0):
     """Bursts from the output's state at time 0, with CLK rising at first_rise.
 
     charge(m) is the charge that one phase B lands on Ct from a magnitude
     m before it, and cycle_supply(m) what that cycle draws from VDD beyond
-    the parked current. Each burst holds the falling edge where pump_en
+    the parked current. A burst's tail is taken as a step at the rising
+    edge after pump_en falls, tail_output off Ct and tail_supply onto the
+    burst's supply charge. Each burst holds the falling edge where pump_en
     rose and the magnitude there, its first phase B, cycle count, supply
     charge, magnitude before its first step and deepest magnitude. The
     burst that follows the last is returned as next, up to its first
@@ -174,10 +178,19 @@ def run(clock, output, ct, charge, cycle_supply, dead=0.0, first_rise=0.0,
     if not 0 <= dead < period / 2:
         raise BurstError(f"the dead time {dead:g} s does not fit half a period")
     bursts = []
-    enable = False
+    enable = ending = False
     time = 0.0
     for cycle in range(int(MAX_TIME * clock)):
         rise = first_rise + cycle * period
+        output.advance(time, rise)
+        time = rise
+
+        # tail of the burst that pump_en ended at the last falling edge
+        if ending:
+            bursts[-1]["charge"] += tail_supply
+            output.m -= tail_output / ct
+            ending = False
+
         output.advance(time, rise + dead)
         time = rise + dead
 
@@ -202,6 +215,7 @@ def run(clock, output, ct, charge, cycle_supply, dead=0.0, first_rise=0.0,
         time = fall
         if output.det and not enable:
             bursts.append({"enable": fall, "enable_m": output.m, "cycles": 0, "charge": 0.0})
+        ending = enable and not output.det
         enable = output.det
     raise BurstError(f"no burst period within {MAX_TIME:g} s")
 
@@ -269,7 +283,7 @@ class Burst:
     threshold, "rise" for the restart one), the detector's supply and
     divider currents. parked holds the supply current of the logic and
     drivers with pump_en low and the leakage into VOUT and VNEG at the
-    middle of the band.
+    middle of the band, and the tail of a burst in the park after it.
     """
 
     def __init__(self, pump, detector, parked):
@@ -283,6 +297,8 @@ class Burst:
         self.i_div = detector["divider"]
         self.i_leak = parked["leak"]
         self.i_parked = parked["supply"] + detector["supply"]
+        self.q_tail_supply = parked["tail_supply"]
+        self.q_tail_output = parked["tail_output"]
 
         self.i_boundary = self.boundary()
         self.v_nl = self.phase_end(0.0)
@@ -338,7 +354,8 @@ class Burst:
 
     def bursts(self, output, first_rise=0.0, periods=WARM_UP + STEADY):
         return run(self.clock, output, self.ct, lambda m: self.step(m)[0],
-                   lambda m: self.step(m)[1] + self.q_o, self.dead, first_rise, periods)
+                   lambda m: self.step(m)[1] + self.q_o, self.dead, first_rise, periods,
+                   self.q_tail_supply, self.q_tail_output)
 
     def at(self, i_load):
         """Settled periods, from a start parked at the restart threshold on a rising edge."""
@@ -373,4 +390,5 @@ class Burst:
                 "i_div": self.i_div, "i_leak": self.i_leak, "i_parked": self.i_parked,
                 "i_static": self.i_static, "v_nl": self.v_nl, "r_out": self.r_out,
                 "ct": self.ct, "cwell": self.cwell, "dead": self.dead, "q_o": self.q_o,
+                "q_tail_supply": self.q_tail_supply, "q_tail_output": self.q_tail_output,
                 "i_boundary": self.i_boundary, "clock": self.clock}

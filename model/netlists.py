@@ -110,23 +110,30 @@ def clock_pulse(lines, deck):
 
 
 def burst_conditions(root):
-    """Start ratio and clock of benches/burst.sp.
+    """Start ratio, period taken and clock of benches/burst.sp.
 
     The model takes CLK's edges at the middle of each transition, and its
-    falling edges half a period after its rising ones.
+    falling edges half a period after its rising ones. Periods are counted
+    from 1, from the first pump_en rise.
     """
     lines = _lines(Path(root) / "benches/burst.sp")
     delay, rise, fall, width, period = clock_pulse(lines, "burst.sp")
     if abs(rise + width + fall / 2 - rise / 2 - period / 2) > 0.01 * period:
         raise MeasureError("the clock of benches/burst.sp is not high for half its period")
-    start = None
+    values = {}
     for line in lines:
-        match = re.match(r"^\.param\s+kstart\s*=\s*(\S+)\s*$", line.strip(), re.IGNORECASE)
+        match = re.match(r"^\.param\s+(kstart|nperiod)\s*=\s*(\S+)\s*$", line.strip(),
+                         re.IGNORECASE)
         if match:
-            start = spice_number(match[1])
-    if start is None:
-        raise MeasureError("benches/burst.sp has no .param kstart")
-    return {"kstart": start, "first_rise": delay + rise / 2, "period": period}
+            values[match[1].lower()] = spice_number(match[2])
+    for name in ("kstart", "nperiod"):
+        if name not in values:
+            raise MeasureError(f"benches/burst.sp has no .param {name}")
+    count = values["nperiod"]
+    if count != int(count) or count < 1:
+        raise MeasureError(f"benches/burst.sp takes period {count:g}, not a whole number from 1")
+    return {"kstart": values["kstart"], "nperiod": int(count), "first_rise": delay + rise / 2,
+            "period": period}
 
 
 def load_conditions(root):
@@ -450,6 +457,8 @@ TOP_NETS = {"VDD": "vdd", "GND": "0", "CLK": "clk", "RST_N": "rst_n", "BURST": "
             "READY": "ready", "VOUT": "vout"}
 PARK_SETTLE = 3e-6
 PARK_PERIODS = 4
+TAIL_CYCLES = 2
+TAIL_WINDOW = 15e-6
 
 
 def parked_subckt(root, cells):
@@ -482,11 +491,14 @@ def parked_subckt(root, cells):
 
 
 def parked_deck(root, header, cells, vpark):
-    """Sequencer, drivers and core parked in RUN with CLK running.
+    """Sequencer, drivers and core parked in RUN with CLK running, then one short burst.
 
     BURST is high and every detector output is held low, so pump_en stays
     low. VOUT is held at vpark through vhold, whose current is the leakage
     into VOUT and VNEG, and the load's well diode is sensed on its own.
+    After the parked window DET is driven high for TAIL_CYCLES periods, and
+    the supply and vhold currents are integrated over TAIL_WINDOW from the
+    rising CLK edge after pump_en falls, where the burst deck's park begins.
     """
     root = Path(root).resolve()
     conditions = load_conditions(root)
@@ -494,22 +506,37 @@ def parked_deck(root, header, cells, vpark):
     unknown = [port for port in ports if port not in TOP_NETS]
     if unknown:
         raise MeasureError("ports of wilvane unknown to the parked deck: " + ", ".join(unknown))
+    det_net = dict(zip([port for port in subckt_ports(cells, "wv_det") if port not in DET_INPUTS],
+                       outputs)).get("DET")
+    if det_net is None:
+        raise MeasureError("wv_det has no port DET")
     state = root / "build/seq/wv_seq_burst.ic"
     if not state.is_file():
         raise MeasureError(f"no file {state}")
     includes = [_absolute_include(line, root / "netlist") for line in _lines(root / "netlist/wilvane.spice")
                 if re.match(r"^\.include\s", line.strip(), re.IGNORECASE)
                 and Path(line.split()[1]).stem not in CELLS]
+    period = conditions["period"]
     timing = (f"{conditions['delay']:g} {conditions['rise']:g} {conditions['fall']:g} "
-              f"{conditions['width']:g} {conditions['period']:g}")
+              f"{conditions['width']:g} {period:g}")
     start = PARK_SETTLE
-    stop = start + PARK_PERIODS * conditions["period"]
-    middle = start + PARK_PERIODS // 2 * conditions["period"]
-    held = [f"rdo{index} {net}_h 0 1k" for index, net in enumerate(outputs)]
+    stop = start + PARK_PERIODS * period
+    middle = start + PARK_PERIODS // 2 * period
+
+    # DET high across TAIL_CYCLES falling edges of CLK, a quarter period clear of each
+    first_fall = conditions["delay"] + conditions["rise"] / 2 + period / 2
+    falls = first_fall + period * -(-(stop + period / 2 - first_fall) // period)
+    det_on = falls - period * 3 / 4
+    det_off = det_on + TAIL_CYCLES * period
+    refilled = falls + TAIL_CYCLES * period + period / 2
+    end = refilled + TAIL_WINDOW
+    half = refilled + TAIL_WINDOW / 2
+
+    held = [f"rdo{index} {net}_h 0 1k" for index, net in enumerate(outputs) if net != det_net]
     instance = " ".join([TOP_NETS[port] for port in ports] + [f"{net}_h" for net in outputs])
     vneg = f"{vpark:.6g}"
     deck = [
-        "* Model parameters: logic and drivers parked, CLK running",
+        "* Model parameters: logic and drivers parked, CLK running, then one burst",
         f".include {header}",
         f".include {cells}",
         *includes,
@@ -527,6 +554,9 @@ def parked_deck(root, header, cells, vpark):
         "vbst   bst_s 0     {vdd}",
         "rbst   bst_s burst 1k",
         *held,
+        f"vdet   det_s 0     pwl(0 0 {det_on:g} 0 {det_on + 50e-9:g} {{vdd}} "
+        f"{det_off:g} {{vdd}} {det_off + 50e-9:g} 0)",
+        f"rdet   det_s {det_net}_h 1k",
         f"xdut   {instance}  model_parked",
         f"vhold  vout  0     {vneg}",
         "vwell  vout  vwl   0",
@@ -543,26 +573,42 @@ def parked_deck(root, header, cells, vpark):
         ".control",
         "set num_threads=1",
         "save i(vsup) i(vhold) i(vwell) v(xdut.pump_en) v(vsrc)",
-        f"tran 2n {stop:g} 0 10n",
+        f"tran 2n {end:g} 0 10n",
+        "",
+        "* parked",
         f"meas tran isup avg i(vsup) from={start:g} to={stop:g}",
         f"meas tran isup1 avg i(vsup) from={start:g} to={middle:g}",
         f"meas tran isup2 avg i(vsup) from={middle:g} to={stop:g}",
         f"meas tran ihold avg i(vhold) from={start:g} to={stop:g}",
         f"meas tran iwell avg i(vwell) from={start:g} to={stop:g}",
-        "meas tran en_max max v(xdut.pump_en)",
+        f"meas tran en_max max v(xdut.pump_en) from=0 to={stop:g}",
         "meas tran supply avg v(vsrc)",
+        "",
+        "* burst and the tail of the park after it",
+        f"meas tran en_burst max v(xdut.pump_en) from={stop:g} to={refilled - period / 4:g}",
+        f"meas tran en_after max v(xdut.pump_en) from={refilled - period / 4:g} to={end:g}",
+        f"meas tran qsup integ i(vsup) from={refilled:g} to={end:g}",
+        f"meas tran qsup1 integ i(vsup) from={refilled:g} to={half:g}",
+        f"meas tran qhold integ i(vhold) from={refilled:g} to={end:g}",
+        f"meas tran qhold1 integ i(vhold) from={refilled:g} to={half:g}",
+        "",
         "let parked_na = -isup * 1e9",
         "let parked_first_na = -isup1 * 1e9",
         "let parked_last_na = -isup2 * 1e9",
         "let leak_na = ihold * 1e9",
         "let well_na = -iwell * 1e9",
         "let pump_en_max = en_max / supply",
-        'echo "parked_na = $&parked_na"',
-        'echo "parked_first_na = $&parked_first_na"',
-        'echo "parked_last_na = $&parked_last_na"',
-        'echo "leak_na = $&leak_na"',
-        'echo "well_na = $&well_na"',
-        'echo "pump_en_max = $&pump_en_max"',
+        "let burst_en_max = en_burst / supply",
+        "let tail_en_max = en_after / supply",
+        "let tail_supply_pc = -qsup * 1e12",
+        "let tail_supply_first_pc = -qsup1 * 1e12",
+        "let tail_hold_pc = qhold * 1e12",
+        "let tail_hold_first_pc = qhold1 * 1e12",
+        f"let tail_us = {TAIL_WINDOW * 1e6:g}",
+        *[f'echo "{name} = $&{name}"' for name in (
+            "parked_na", "parked_first_na", "parked_last_na", "leak_na", "well_na", "pump_en_max",
+            "burst_en_max", "tail_en_max", "tail_supply_pc", "tail_supply_first_pc",
+            "tail_hold_pc", "tail_hold_first_pc", "tail_us")],
         ".endc",
         ".end",
         "",

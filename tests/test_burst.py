@@ -171,6 +171,26 @@ def test_the_burst_decks_period_from_its_start():
     assert point["supply"] == pytest.approx(16e-12 / 13e-6 + 0.3e-6, rel=1e-9)
 
 
+def test_a_bursts_tail_lands_at_the_rising_edge_after_pump_en_falls():
+    # The start of the burst deck's period above, with a tail of 3 pC from
+    # VDD and 2 pC out of the output. pump_en falls at 2 us, and at the
+    # rising edge at 2.5 us the output steps from 1.010 to 1.008 V. It is
+    # back at 1.000 V at 10.5 us, DET rises at 10.7 us and pump_en at
+    # 11 us, at 0.9995 V: a period of 10 us, 2 us shorter than without the
+    # tail. (16 pC + 3 pC + 0.5 pC of the well) / 10 us + 0.3 uA.
+    output = Output(0.9995, 1e3, 1.010, 1.000, Delay.constant(0.2e-6),
+                    Delay.constant(0.2e-6), det=True)
+    result = run(CLOCK, output, CT, lambda m: 13e-12, lambda m: 16e-12, first_rise=0.5e-6,
+                 periods=1, tail_supply=3e-12, tail_output=2e-12)
+    point = deck_period(result, 0.3e-6, 0.5e-9)
+    assert result["next"]["enable"] == pytest.approx(11e-6, abs=1e-12)
+    assert result["bursts"][0]["charge"] == pytest.approx(19e-12, rel=1e-12)
+    assert point["period"] == pytest.approx(10e-6, rel=1e-9)
+    assert point["supply"] == pytest.approx(19.5e-12 / 10e-6 + 0.3e-6, rel=1e-9)
+    # the deepest output is the step's, since the tail comes after DET fell
+    assert point["deepest"] == pytest.approx(1.011, abs=1e-9)
+
+
 def test_a_band_in_the_wrong_order_raises():
     with pytest.raises(BurstError, match="not beyond"):
         period(1.000, 1.010, 0.2e-6, 0.2e-6, 100e-9, 12e-12, 15e-12, 0.5e-6)
@@ -195,7 +215,8 @@ def burst():
     # continuous model already holds, 0.15 uA.
     values = parameters(vneg_per_cycle=2e-12)
     values["leak_vdd"] = np.full((3, 4), 0.15e-6).tolist()
-    return Burst(Pump(values), DETECTOR, {"supply": 0.05e-6, "leak": 0.02e-6, "well": 0.0})
+    return Burst(Pump(values), DETECTOR, {"supply": 0.05e-6, "leak": 0.02e-6, "well": 0.0,
+                                          "tail_supply": 3e-12, "tail_output": 3e-12})
 
 
 def test_boundary_load_puts_the_output_at_the_stop_threshold(burst):
@@ -277,6 +298,11 @@ def test_parked_figures():
     values = blocks.parked(parse_figures((CASES / "parked_log.txt").read_text()))
     assert values["supply"] == pytest.approx(625.996e-9)
     assert values["leak"] == pytest.approx(247.688e-9)
+    # over 15 us: 15 pC less 0.625996 uA x 15 us from VDD, 7.9 pC less
+    # 0.247688 uA x 15 us out of VOUT, and the supply's last 7.5 us
+    assert values["tail_supply"] == pytest.approx(5.61006e-12, rel=1e-6)
+    assert values["tail_output"] == pytest.approx(4.18468e-12, rel=1e-6)
+    assert values["tail_supply_late"] == pytest.approx(0.10503e-12, rel=1e-4)
 
 
 @pytest.mark.parametrize("name, reader, message", [
@@ -284,6 +310,7 @@ def test_parked_figures():
     ("parked_log_cut.txt", blocks.parked, "leak_na"),
     ("parked_log_enabled.txt", blocks.parked, "pump_en rose"),
     ("parked_log_unsettled.txt", blocks.parked, "not settled"),
+    ("parked_log_no_burst.txt", blocks.parked, "pump_en reached only"),
 ])
 def test_a_bad_block_run_raises(name, reader, message):
     with pytest.raises(MeasureError, match=message):
@@ -328,6 +355,7 @@ def test_delay_deck_steps_past_each_threshold(tmp_path):
 def test_burst_deck_conditions():
     deck = netlists.burst_conditions(ROOT)
     assert deck["kstart"] == pytest.approx(0.9165)
+    assert deck["nperiod"] == 2
     assert deck["first_rise"] == pytest.approx(0.501e-6)
     assert deck["period"] == pytest.approx(1e-6)
 
