@@ -432,3 +432,20 @@ park again. At ss_cold a resume dropped every state flip-flop of the sequencer w
 0.9 ns step, with CLK low and RST_N steady, so the sequencer went back to RESET and the hold
 device tied VOUT to ground (note 3). The bench and the burst bench now run one transient
 each, with no resume.
+
+22 Park after a burst
+---------------------
+
+In the first period of the burst bench the core drew a decaying current from VDD into VNEG
+after the burst, about 0.53 uA in the first microsecond and 0.08 uA 14 us later (burst bench
+at tt with each block's supply sensed apart). The parked deck of the model bench now runs one
+burst of two cycles after its parked window, with VOUT held at the middle of the band, and
+integrates the supply current and the current of the holding source over 15 us from the
+rising CLK edge after pump_en falls. The charge beyond the parked currents was 0.002 pC from
+VDD and none out of VOUT at tt, and -0.017 pC and -0.002 pC at ff_hot (model bench, commit
+3327469, schematic). The decaying current therefore belongs to the settling of the nodes that
+uic leaves at 0 V, not to each burst. Over the bench's later periods the IP's parked current
+at tt fell from 322 to 262 nA, and the model keeps the two terms with their measured values.
+The burst deck at ff_hot restarted 4.9 mV later than the model (|VOUT| of 1.8057 against
+1.8106 V) and drew about 6.6 pC in the microsecond around each DET rise, which the model
+lacks (the bench's second and third periods at ff_hot, IP supply sensed apart).
