@@ -99,11 +99,13 @@ flow:
 curves:
 	python3 -m model.curves --runs build/signoff/wilvane/spec/model \
 	  --values build/signoff/wilvane/spec/values.csv --out doc --run "$(RUN)" \
-	  --noload build/burst_noload/spec/burst --noload-run "$(NOLOAD_RUN)"
+	  --noload build/burst_noload --noload-run "$(NOLOAD_RUN)"
 	python3 scripts/startup_plot.py --build build/signoff/wilvane/spec/startup \
 	  --out doc/startup.png --run "$(RUN)"
-	python3 scripts/burst_plot.py --wave build/signoff/wilvane/spec/burst/tt/burst_wave.txt \
-	  --out doc/burst.png --title "One burst period at 2 uA, tt, extracted core, $(RUN)"
+	python3 scripts/burst_plot.py --wave build/signoff/wilvane/spec/model/tt/burst_wave.txt \
+	  --out doc/burst.png --title "Bursts at 2 uA, tt, extracted core, the model bench's burst deck, $(RUN)"
+	python3 scripts/det_edges.py --runs build/signoff/wilvane/spec/model \
+	  --values build/signoff/wilvane/spec/values.csv
 
 # datasheet plots and results table, from the last `make test` (RUN names it)
 datasheet: curves
