@@ -38,7 +38,7 @@ xload  vout vdd 0  wv_load area=1.883e6
 .control
 set num_threads=1
 save v(vout) v(ready) v(vsrc) v(xdut.vneg) v(xdut.cfm) v(xdut.det) i(vsup) i(v.xload.vsense)
-let periods = 40
+let periods = 30
 let tries = 0
 let drift = 1
 while drift > 1e-3

@@ -167,116 +167,176 @@ of WEAK, when READY rises.
 With BURST high, the pump stops in RUN while VOUT is deeper than a threshold that follows VDD
 and restarts once VOUT has risen past a second one, so that at light load it runs in short
 bursts. wv_det compares the tap of a compensated res_high_po divider from VDD to VOUT against
-GND, and its output DET is high while VOUT is above the stop threshold. The sequencer samples
-DET on each falling edge of CLK into pump_en, which gates the positive driver's clock, so a
-stopped pump rests in phase A with Cfly held at VDD and each burst starts with a whole phase B
-at the next rising edge. READY stays high. The detector runs whenever VDD is up, and BURST
-acts in the sequencer alone, so no analog node changes state at a mode change. With BURST low
-the pump runs on every clock, and every row of section 4 other than the burst rows is taken
-in that mode.
+GND, and its output DET is high while VOUT is above the stop threshold. A second comparator on
+a tap of the same divider gives DEEP, high while VOUT is deeper than -1.02 VDD, which only a
+fall of VDD under a parked pump can cause. The sequencer samples DET or DEEP on each falling
+edge of CLK into pump_en, which gates the positive driver's clock, so a stopped pump rests in
+phase A with Cfly held at VDD and each burst starts with a whole phase B at the next rising
+edge. READY stays high. The detector runs whenever VDD is up, and BURST acts in the sequencer
+alone, so no analog node changes state at a mode change. With BURST low the pump runs on
+every clock, and every row of section 4 other than the burst rows is taken in that mode.
 
-The two modes are compared below at tt (burst bench and load deck in the run of section 4,
-no-load burst figure from `make burst-noload`, extracted core).
+The two modes are compared below at tt (extracted core). The no-load figure in burst mode
+comes from the model in the run of section 4 and from `make burst-noload` on transistors
+(section 7.2). The figures at 2 uA come from the burst deck that the model bench runs in the
+run of section 4, and those at 40 uA from the load deck at 1.62 V in that run, through which
+DET stays high, so the pump runs on every clock in both modes.
 
-==============================  ====================  ====================
+==============================  ====================  ==============================
 Figure                          BURST low             BURST high
-==============================  ====================  ====================
-Pump clocked                    every cycle           while DET is high
-Supply current, no load (uA)    13.87                 0.655
-Supply current, 2 uA (uA)       not run               5.95
+==============================  ====================  ==============================
+Pump clocked                    every cycle           while DET or DEEP is high
+Supply current, no load (uA)    NOLOAD_IDD            0.717 (transistors), MODEL_IDD_TT (model)
+Supply current, 2 uA (uA)       not run               BENCH2U_TT
 Supply current, 40 uA (uA)      51.70 at 1.62 V       51.70 at 1.62 V
 Output at 40 uA, 1.62 V (V)     -1.392                -1.392
-Output ripple (mV)              55.3 at 40 uA         88.7 at 2 uA
-==============================  ====================  ====================
+Output ripple (mV)              RIPPLE_TT at 40 uA       RIPPLE2U_TT at 2 uA
+==============================  ====================  ==============================
 
 7.1 Thresholds
 --------------
 
-The detector bench drives VOUT slowly across both thresholds and back, then ramps it at
-40 mV/us and steps it by 30 mV in 50 ns across each threshold. The table below gives its
-figures in the run of section 4 (detector schematic). The delay is the worse of the two
-edges, from the crossing of the threshold found in the slow sweep to DET at VDD/2.
+The detector bench drives VOUT slowly across both thresholds and DEEP's point and back, then
+ramps it at 40 mV/us and steps it by 30 mV in 50 ns across each threshold, and steps it to
+15 mV past DEEP's point at tap2. The table below gives its figures in the run of section 4
+(detector schematic). The delay is the worse of the two edges, from the crossing of the
+threshold found in the slow sweep to DET at VDD/2.
 
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-Stop threshold, -VOUT/VDD         0.9301    0.9293    0.9305
-Restart threshold, -VOUT/VDD      0.9181    0.9163    0.9190
-Hysteresis (mV)                   21.5      21.2      22.7
-Delay, 30 mV step (us)            0.454     0.554     0.376
-Delay, 40 mV/us ramp (us)         0.641     0.806     0.544
-Divider current (nA)              110       93        131
+Stop threshold, -VOUT/VDD         0.9300    0.9292    0.9304
+Restart threshold, -VOUT/VDD      0.9179    0.9162    0.9188
+Hysteresis (mV)                   21.6      21.1      22.9
+Delay, 30 mV step (us)            0.439     0.554     0.375
+Delay, 40 mV/us ramp (us)         0.632     0.801     0.537
+DEEP's point, -VOUT/VDD           1.0201    1.0211    1.0201
+DEEP's delay, 15 mV at tap2 (us)  DEEPD_TT     DEEPD_SS     DEEPD_FF
+Divider current (nA)              88        74        105
 Comparator current (nA)           75        46        111
-Detector supply current (nA)      185       138       242
+DEEP's comparator current (nA)    13.0      8.2       18.8
+Detector supply current (nA)      176       128       235
 ================================  ========  ========  ========
 
-Over 10 mismatch samples at tt the stop threshold lies between 0.9227 and 0.9369 of VDD. The
-hysteresis is a resistor ratio, since two switches give the comparator the tap while DET is
-high and a point 88 um lower on the divider while it is low, so it stays between 0.0115 and
-0.0131 VDD at the three corners, within the plan's 0.01 to 0.015 VDD.
+Over 10 mismatch samples at tt the stop threshold lies between 0.9226 and 0.9366 of VDD and
+DEEP's point between 1.0110 and 1.0299 of VDD. The hysteresis is a resistor ratio, since two
+switches give the comparator the tap while DET is high and a point 110 um lower on the
+divider while it is low, so it stays between 0.0115 and 0.0131 VDD at the three corners.
+DEEP's point lies 0.033 VDD beyond the pump's own no-load output, so it never holds the pump
+on at no load, and it has no hysteresis. DEEP's comparator is biased through about 85 Mohm,
+so after VDD rises its tail takes about 0.1 ms to settle (DEEP's power-up block bench,
+benches/blocks/det_powerup.sp, outside CI). An unbiased DEEP can only run the pump.
+
+The comparator's delay grows as the overdrive shrinks. The model bench steps VOUT to 1 to
+32 mV past each threshold, and at tt DET falls 2.16, 1.13, 0.50 and 0.33 us after steps to
+1, 4, 16 and 32 mV past the stop threshold (run of section 4).
 
 7.2 Supply current against load
 -------------------------------
 
-The burst bench starts parked just above the restart threshold, runs from the first burst
-start to the second, and prints the supply current over that period, the output's extremes
-from the end of the first burst to the peak after the second start, the parked current and the
-charge drawn in the first burst. CI runs it at 2 uA. One no-load period cost 1760 s of CPU
-at tt, above the 12 minutes that a CI bench may take, so the no-load run is `make
-burst-noload`. Its figures below come from that command's runs, one a corner on the netlists
-and bench of commit 441f860 (`signoff sim signoff/wilvane.toml burst --at iload=0`, extracted
-core), and the figures at 2 uA from the run of section 4.
+Every whole-circuit bench starts the detector at its operating point at the bench's corner,
+supply and starting VOUT (build/det, written by scripts/det_ic.py). The burst bench starts
+parked just above the restart threshold and runs one transient. It measures the second
+burst period, from the second burst start to the third, because the first carries the
+settling of nodes that uic starts at 0 V. It prints the supply current over that period, the
+shallowest and deepest VOUT, the peak-to-peak, the clock cycles in the burst, and the parked
+current and the charge per burst from the IP's own supply pin, without the load's well
+diode. In the model bench's burst runs at 2 uA, DET falls DET_EDGES after VOUT crosses the
+stop threshold of the detector bench at tt, ss_cold and ff_hot (scripts/det_edges.py on the
+run of section 4), as the detector's delay at the overdrive that each phase B step leaves.
+The first version of section 7.2 put a 2 to 3 us delay down to the circuit. It came from the
+bench, which started the comparator unbiased.
 
-=================================  ========  ========  ========
-Figure                             tt        ss_cold   ff_hot
-=================================  ========  ========  ========
-No load, burst period (us)         481       668       131
-No load, supply current (uA)       0.655     0.496     2.20
-No load, parked current (uA)       0.323     0.190     1.05
-No load, charge a burst (pC)       161       206       155
-No load, shallowest -VOUT/VDD      0.9148    0.9135    0.9153
-No load, ripple (mV)               92.3      96.3      96.7
-No load, CPU of the run (s)        1760      1959      560
-2 uA, burst period (us)            28   35   24
-2 uA, supply less load (uA)        3.95   3.63   5.72
-2 uA, shallowest -VOUT/VDD         0.9127   0.9103   0.9119
-2 uA, ripple (mV)                  88.7   92.3   96.8
-2 uA, CPU of the run (s)           185   250   169
-=================================  ========  ========  ========
+One no-load period takes up to 32 minutes of CPU, so the no-load figures in CI come from the
+model in burst mode, and `make burst-noload` runs the transistor bench once a corner outside
+CI. The table below gives both. The no-load runs were made on commit ecb8c99 with the
+detector of this release (`signoff sim signoff/wilvane.toml burst --at iload=0 --at
+nperiod=1`, extracted core), the rest in the run of section 4.
 
-At no load the bursts replace only the divider current and the leakage into VOUT, so the
-supply current is that of the detector, the clocked flip-flops and about 160 pC a burst at tt.
-At 2 uA the pump delivers about as much charge a cycle as each cycle costs near the stop
-threshold, so the supply current less the load is about twice the load. burst_idd and
-burst_idd_tt are therefore on the list of open items in CI, while the no-load run meets them.
+===================================  ========  ========  ========
+Figure                               tt        ss_cold   ff_hot
+===================================  ========  ========  ========
+No load, burst period (us)           247       403       72
+No load, supply current (uA)         0.717     0.444     2.573
+No load, parked current of IP (uA)   0.424     0.236     1.163
+No load, charge a burst (pC)         67.7      80.7      84.6
+No load, cycles a burst              2         3         2
+No load, shallowest -VOUT/VDD        0.9144    0.9133    0.9144
+No load, deepest -VOUT/VDD           0.9426    0.9482    0.9458
+No load, ripple (mV)                 50.7      56.5      62.4
+No load, CPU of the run (s)          781       1936      393
+Model, no load, supply current (uA)  MODEL_IDD_TT     MODEL_IDD_SS     MODEL_IDD_FF
+Model, no load, burst period (us)    MODEL_T_TT     MODEL_T_SS     MODEL_T_FF
+2 uA, burst period (us)              B2_T_TT     B2_T_SS     B2_T_FF
+2 uA, supply current (uA)            B2_I_TT     B2_I_SS     B2_I_FF
+2 uA, model (uA)                     M2_I_TT     M2_I_SS     M2_I_FF
+2 uA, model against bench (%)        AG_TT     AG_SS     AG_FF
+2 uA, cycles a burst                 B2_C_TT     B2_C_SS     B2_C_FF
+2 uA, ripple (mV)                    B2_R_TT     B2_R_SS     B2_R_FF
+Ripple load (uA)                     17        13        20
+Ripple load, burst period (us)       9         9.6       8
+Ripple load, ripple (mV)             79.2      77.3      99.8
+===================================  ========  ========  ========
 
-In the whole circuit DET falls 2 to 3 us after VOUT crosses the stop threshold, against
-0.43 us in the detector bench, so each burst runs about two cycles past it, to about
--0.945 VDD, and the ripple is about 90 mV where the hysteresis and one phase B step would give
-about 55 mV.
+The model reproduces the bench's period at 2 uA within MODEL_AGREE_TEXT. At no load it gives a
+lower supply current than the transistor runs (0.467 against 0.717 uA at tt), because the
+parked output in the whole circuit rises faster than the divider and the measured leakage
+account for (a 247 us period against the model's 395 us at tt), and the IP's parked current
+is higher than the sum of its block runs. The cause has not been found. Every no-load row is
+met by both, with the transistor figure the higher. The ripple rows take about 0.85 of each
+corner's boundary load (15.9, 19.8 and 23.9 uA at ss_cold, tt and ff_hot, where the continuous
+output reaches the stop threshold), where the bursts come closest together.
 
-Near each corner's boundary load the parked output rises fastest and the ripple is largest.
-At 15 uA and ss_cold one period lasts 20 us with 67.1 mV of ripple. At 20 uA
-and tt, and at 25 uA and ff_hot, the continuous output stays above the stop threshold
-(-0.9295 and -0.9279 VDD after 30 us), so the pump runs on every clock and no burst period forms.
+The plot below gives the supply current against load in both modes at each corner, the model
+as lines and the transistor runs as points, each naming its run.
 
-The plot below shows one burst period at 2 uA and tt in the run of section 4, with VOUT, DET
-and pump_en.
+.. image:: burst_supply.png
+
+The plot below shows the bursts at 2 uA and tt in the model bench's burst deck in the run of
+section 4, with VOUT, DET and pump_en.
 
 .. image:: burst.png
 
-7.3 Conditions of use in burst mode
+7.3 Supply falls
+----------------
+
+The load's well diode ties VOUT to VDD, so a fall of VDD carries a parked VOUT deeper, and
+with the pump parked nothing but the divider and the leakage lifts it. DEEP runs the pump
+until VOUT is back above -1.02 VDD. The supply-fall bench takes VDD from 1.98 to 1.62 V in
+1 us with the well at its start-up size (720 pF at its operating bias), places the fall so
+that DEEP reaches the sequencer just after a falling edge of CLK, and runs one transient.
+Case (a) starts in burst mode at the continuous no-load output, as right after a change from
+continuous mode, and must park before the fall and again after it. Case (b) runs in
+continuous mode. Case (c) starts at -0.95 VDD and falls to 1.77 V, which just takes VOUT to
+about -2.0 V. The table below gives the run of section 4.
+
+====================================  ========  ========  ========
+Figure                                tt        ss_cold   ff_hot
+====================================  ========  ========  ========
+(a) deepest VOUT (V)                  -2.194    -2.214    -2.162
+(a) back above -1.98 V after (us)     4.32      5.21      3.37
+(a) parked again after the fall (us)  17.7      20.7      14.7
+(b) deepest VOUT (V)                  not run   not run   -2.097
+(b) back above -1.98 V after (us)     not run   not run   2.59
+(c) deepest VOUT (V)                  not run   not run   -1.996
+(c) back above -1.98 V after (us)     not run   not run   2.83
+====================================  ========  ========  ========
+
+Before DEEP, case (a) at ff_hot stayed below -1.98 V for more than 40 us after the fall
+(supply-fall bench on commit 03fcf91). Each burst-mode case parked before the fall and after
+it with one burst.
+
+7.4 Conditions of use in burst mode
 -----------------------------------
 
 - BURST may change at any time. It passes two flip-flops on CLK and takes effect in RUN only.
 - The thresholds follow VDD for a steady supply. A step of VDD reaches the tap about 9 % short
-  and shifts the thresholds for about 300 us (hand calculation).
-- Loads above each corner's boundary load (about 15.6 uA at ss_cold, 20 uA at tt and 24 uA at
-  ff_hot, by hand from the continuous figures of section 4) keep the pump running on every
+  and shifts the thresholds for about 400 us (hand calculation with the 40 Mohm divider).
+- Loads above each corner's boundary load (about 15.9 uA at ss_cold, 19.8 uA at tt and
+  23.9 uA at ff_hot, from the model in the run of section 4) keep the pump running on every
   clock, as with BURST low.
-- While the pump is parked, VDD must not fall by more than 0.2 V, because the well diode
-  carries VOUT down with it and the ramp clamp's thin oxide must not see more than 1.98 V
-  (hand calculation from the well and output capacitances, not simulated).
+- For about 0.1 ms after VDD rises DEEP's bias settles, and DEEP may read high, which only
+  runs the pump.
 
 8 Layout
 ========
