@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, netlists
-from model.burst import Burst, ramp_delay
+from model.burst import Burst, parked_slope, ramp_delay
 from model.measure import MeasureError, log_failures, parse_figures, read_wrdata, require
 from model.pump import Pump
 
@@ -141,23 +141,28 @@ def serial_runs(env, conditions, top):
         [folder / f"clocked_{index}.txt" for index in range(len(grid))],
         folder / "capacitance.txt", conditions, vdd, conditions["iload"])
 
-    # detector alone, its delays against overdrive, then the park at the
-    # middle of its band
+    # detector alone, then the park at the middle of its band
     text, cpu_det = run(write(folder, "det.sp", netlists.bench_copy(ROOT, "det.sp", header, cells)),
                         folder)
     detector = blocks.detector(parse_figures(text))
-    delay_deck, steps = netlists.delay_deck(ROOT, header, cells, -detector["stop_ratio"] * vdd,
-                                            -detector["start_ratio"] * vdd,
-                                            str(folder / "delay.txt"))
-    cpu_delay = run(write(folder, "delay.sp", delay_deck), folder)[1]
-    detector["delays"] = blocks.detector_delays(read_wrdata(folder / "delay.txt"), steps)
     vpark = -(detector["stop_ratio"] + detector["start_ratio"]) / 2 * vdd
     text, cpu_parked = run(write(folder, "parked.sp",
                                  netlists.parked_deck(ROOT, header, cells, vpark)), folder)
     parked = blocks.parked(parse_figures(text))
 
-    # model
+    # detector's delays and edge charges, its ramp at the parked slope of
+    # the burst deck's load
     pump = Pump(parameters)
+    slope = parked_slope(pump, detector, parked, BURST_LOAD)
+    delay_deck, steps = netlists.delay_deck(ROOT, header, cells, -detector["stop_ratio"] * vdd,
+                                            -detector["start_ratio"] * vdd,
+                                            str(folder / "delay.txt"), slope)
+    cpu_delay = run(write(folder, "delay.sp", delay_deck), folder)[1]
+    table = read_wrdata(folder / "delay.txt")
+    detector["delays"] = blocks.detector_delays(table, steps)
+    detector["charges"] = blocks.edge_charges(table, steps)
+
+    # model
     point = pump.operating_point()
     sweeps = {
         "load": pump.sweep("i_load", LOAD_SWEEP),
@@ -228,16 +233,19 @@ def serial_runs(env, conditions, top):
         "det_ramp_stop_us": detector["ramp_fall"] * 1e6,
         "model_ramp_stop_us": ramp_delay(burst.delay_stop, DET_RAMP) * 1e6,
         "det_ramp_start_us": detector["ramp_rise"] * 1e6,
-        "model_ramp_start_us": ramp_delay(burst.delay_start, DET_RAMP) * 1e6,
+        "model_ramp_start_us": ramp_delay(burst.delay_steps, DET_RAMP) * 1e6,
+        "det_slow_slope_mv_us": slope * 1e-3,
+        "det_slow_start_us": detector["charges"]["ramp"]["delay"] * 1e6,
+        "steps_slow_start_us": ramp_delay(burst.delay_steps, slope) * 1e6,
+        "det_slow_start_pc": burst.q_start * 1e12,
+        **{f"det_{name}_{overdrive * 1e3:g}mv_pc": charge * 1e12
+           for edge, name in (("fall", "stop"), ("rise", "start"))
+           for overdrive, charge in detector["charges"][edge]},
         "det_idd_na": detector["supply"] * 1e9,
         "det_divider_na": detector["divider"] * 1e9,
         "parked_na": parked["supply"] * 1e9,
         "parked_leak_na": parked["leak"] * 1e9,
         "parked_well_na": parked["well"] * 1e9,
-        "tail_supply_pc": parked["tail_supply"] * 1e12,
-        "tail_output_pc": parked["tail_output"] * 1e12,
-        "tail_supply_late_pc": parked["tail_supply_late"] * 1e12,
-        "tail_output_late_pc": parked["tail_output_late"] * 1e12,
         "model_2u_nperiod": deck["nperiod"],
         "burst_ct_pf": burst.ct * 1e12,
         "burst_rout_kohm": burst.r_out / 1e3,

@@ -6,7 +6,7 @@ import numpy as np
 
 from model.measure import (MeasureError, column, crossings, integral, mean, on_time,
                            read_wrdata, require)
-from model.netlists import BULK_TEST, RAMP, STATIC_STOP, SWITCH_TEST
+from model.netlists import BULK_TEST, QUIET, RAMP, STATIC_STOP, SWITCH_TEST
 
 # Supply grid: the specification's range and its middle. VNEG grid: the
 # magnitudes W that the sweeps reach, from a starved pump to no load.
@@ -163,8 +163,6 @@ DETECTOR_FIGURES = ("stop_ratio", "start_ratio", "ramp_fall_us", "ramp_rise_us",
                     "divider_na")
 PARKED_FIGURES = ("parked_na", "parked_first_na", "parked_last_na", "leak_na", "well_na",
                   "pump_en_max")
-TAIL_FIGURES = ("burst_en_max", "tail_en_max", "tail_supply_pc", "tail_supply_first_pc",
-                "tail_hold_pc", "tail_hold_first_pc", "tail_us")
 
 
 def detector(figures):
@@ -181,11 +179,32 @@ def detector(figures):
             "ramp_rise": rise * 1e-6, "supply": supply * 1e-9, "divider": divider * 1e-9}
 
 
+def det_edge(time, vout, det, half, step):
+    """VOUT's crossing of the record's threshold and DET's edge after it."""
+    edge, begin, end = step["edge"], step["from"], step["to"]
+    label = (f"the {step['overdrive'] * 1e3:g} mV step to DET's {edge}" if "overdrive" in step
+             else f"the {step['slope'] * 1e-3:g} mV/us ramp to DET's {edge}")
+    level = float(np.interp(begin, time, det))
+    if (level < half) if edge == "fall" else (level > half):
+        raise MeasureError(f"DET is already past its edge before {label}")
+    crossed = crossings(time, vout, step["threshold"], edge)
+    crossed = crossed[(crossed >= begin) & (crossed <= end)]
+    if len(crossed) == 0:
+        raise MeasureError(f"VOUT does not cross the threshold in {label}")
+    edges = crossings(time, det, half, edge)
+    edges = edges[(edges > crossed[0]) & (edges <= end)]
+    if len(edges) == 0:
+        raise MeasureError(f"no DET edge within {(end - begin) * 1e6:.3g} us of {label}")
+    if edges[0] > step["after"][0] - QUIET:
+        raise MeasureError(f"DET's edge in {label} leaves no settled current after it")
+    return float(crossed[0]), float(edges[0]), label
+
+
 def detector_delays(table, steps):
     """Delay from each step's VOUT crossing to its DET edge, by edge and overdrive.
 
     DET must be in the state that the step ends before it, and its edge
-    must come within the step's hold.
+    must come within the step's hold. Ramps are left to edge_charges.
     """
     time = column(table, "time")
     vout = column(table, "v(vout)")
@@ -193,34 +212,48 @@ def detector_delays(table, steps):
     half = float(np.mean(column(table, "v(vdd)"))) / 2
     delays = {"fall": [], "rise": []}
     for step in steps:
-        edge, begin, end = step["edge"], step["from"], step["to"]
-        label = f"the {step['overdrive'] * 1e3:g} mV step to DET's {edge}"
-        level = float(np.interp(begin, time, det))
-        if (level < half) if edge == "fall" else (level > half):
-            raise MeasureError(f"DET is already past its edge before {label}")
-        crossed = crossings(time, vout, step["threshold"], edge)
-        crossed = crossed[(crossed >= begin) & (crossed <= end)]
-        if len(crossed) == 0:
-            raise MeasureError(f"VOUT does not cross the threshold in {label}")
-        edges = crossings(time, det, half, edge)
-        edges = edges[(edges > crossed[0]) & (edges <= end)]
-        if len(edges) == 0:
-            raise MeasureError(f"no DET edge within {(end - begin) * 1e6:.3g} us of {label}")
-        delays[edge].append((step["overdrive"], float(edges[0] - crossed[0])))
+        if "overdrive" not in step:
+            continue
+        crossed, edge, _ = det_edge(time, vout, det, half, step)
+        delays[step["edge"]].append((step["overdrive"], edge - crossed))
     return {edge: sorted(pairs) for edge, pairs in delays.items()}
 
 
-def parked(figures):
-    """Supply current and leakage of the parked logic, drivers and core, and a burst's tail.
+def edge_charges(table, steps):
+    """Supply charge of wv_det at each DET edge, beyond its static current.
 
-    The tail is the charge beyond the parked currents that the park after
-    a burst draws from VDD and takes out of VOUT, over the run's window.
-    The second half of the window is kept as well, to show how far the
-    tail has decayed.
+    The static current is the mean over the record's window before the
+    edge up to the edge, and the mean over its window after the edge from
+    there on. Steps give the charge against overdrive for each edge, and
+    the ramp its charge and delay.
     """
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    det = column(table, "v(det)")
+    current = -column(table, "i(vsup)")
+    half = float(np.mean(column(table, "v(vdd)"))) / 2
+    charges = {"fall": [], "rise": [], "ramp": None}
+    for step in steps:
+        crossed, edge, label = det_edge(time, vout, det, half, step)
+        before = mean(time, current, *step["before"])
+        after = mean(time, current, *step["after"])
+        if edge <= step["charge_from"]:
+            raise MeasureError(f"DET's edge in {label} comes before its charge is taken")
+        charge = (integral(time, current - before, step["charge_from"], edge)
+                  + integral(time, current - after, edge, step["after"][0]))
+        if "overdrive" in step:
+            charges[step["edge"]].append((step["overdrive"], charge))
+        else:
+            charges["ramp"] = {"slope": step["slope"], "delay": edge - crossed,
+                               "charge": charge}
+    if charges["ramp"] is None:
+        raise MeasureError("the delay run holds no ramp through the restart threshold")
+    return {**charges, "fall": sorted(charges["fall"]), "rise": sorted(charges["rise"])}
+
+
+def parked(figures):
+    """Supply current and leakage of the parked logic, drivers and core."""
     supply, first, last, leak, well, enable = require(figures, PARKED_FIGURES)
-    burst, after, q_supply, q_supply_first, q_hold, q_hold_first, window = require(
-        figures, TAIL_FIGURES)
     if enable > 0.5:
         raise MeasureError(f"pump_en rose to {enable:.3g} VDD in the parked run")
     if abs(first - last) > 0.05 * abs(last) + 2.0:
@@ -228,19 +261,4 @@ def parked(figures):
                            f"{last:.4g} nA")
     if not supply > 0:
         raise MeasureError(f"parked supply current reads {supply:.4g} nA")
-    if burst < 0.5:
-        raise MeasureError(f"pump_en reached only {burst:.3g} VDD with DET high")
-    if after > 0.5:
-        raise MeasureError(f"pump_en rose to {after:.3g} VDD in the park after the burst")
-    if not window > 0:
-        raise MeasureError(f"the tail's window reads {window:.4g} us")
-    window *= 1e-6
-    i_supply, i_leak = supply * 1e-9, leak * 1e-9
-    return {
-        "supply": i_supply, "leak": i_leak, "well": well * 1e-9,
-        "tail_supply": q_supply * 1e-12 - i_supply * window,
-        "tail_output": q_hold * 1e-12 - i_leak * window,
-        "tail_supply_late": (q_supply - q_supply_first) * 1e-12 - i_supply * window / 2,
-        "tail_output_late": (q_hold - q_hold_first) * 1e-12 - i_leak * window / 2,
-        "tail_window": window,
-    }
+    return {"supply": supply * 1e-9, "leak": leak * 1e-9, "well": well * 1e-9}

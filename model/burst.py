@@ -8,9 +8,8 @@ come at whole periods from the first and falling edges half a period
 later. Parked, m falls at (I_load + I_div + I_leak) / Ct. pump_en is the
 level of DET at each falling edge, and with pump_en high the next rising
 edge starts a phase B, which lands its charge on Ct a dead time after the
-edge. Each burst leaves a tail in the park that follows it, from the
-rising edge after pump_en falls: a charge drawn from VDD and a charge
-taken out of the output, both beyond the parked currents.
+edge. Each DET edge draws a charge of its own from VDD, beyond the
+detector's static current, which is booked to the burst in progress.
 
 DET's comparator moves toward its next edge at 1 / delay(overdrive),
 with the delay that a step of VOUT to that overdrive gives, and back at
@@ -21,6 +20,7 @@ parts.
 """
 import bisect
 
+import numpy as np
 from scipy.optimize import brentq
 
 STEADY = 8
@@ -104,10 +104,13 @@ class Output:
 
     DET high means the output is shallower than the stop threshold was
     last seen, so the overdrive is m - stop while DET is high and
-    start - m while it is low.
+    start - m while it is low. stop_charge(overdrive) is the supply charge
+    of DET's fall at the overdrive where it falls, and start_charge that of
+    its rise. drawn sums them until the caller takes it.
     """
 
-    def __init__(self, m, slope, stop, start, delay_stop, delay_start, det=False):
+    def __init__(self, m, slope, stop, start, delay_stop, delay_start, det=False,
+                 stop_charge=None, start_charge=0.0):
         self.m = m
         self.slope = slope
         self.stop = stop
@@ -116,6 +119,14 @@ class Output:
         self.delay_start = delay_start
         self.det = det
         self.progress = 0.0
+        self.stop_charge = stop_charge or (lambda overdrive: 0.0)
+        self.start_charge = start_charge
+        self.drawn = 0.0
+
+    def take(self):
+        """Edge charge drawn since the last call."""
+        drawn, self.drawn = self.drawn, 0.0
+        return drawn
 
     def overdrive(self):
         return self.m - self.stop if self.det else self.start - self.m
@@ -146,6 +157,10 @@ class Output:
                 step *= (1.0 - self.progress) / gain
                 self.m -= self.slope * step
                 time += step
+                if self.det:
+                    self.drawn += self.stop_charge(self.m - self.stop)
+                else:
+                    self.drawn += self.start_charge
                 self.det = not self.det
                 self.progress = 0.0
                 continue
@@ -156,18 +171,18 @@ class Output:
 
 
 def run(clock, output, ct, charge, cycle_supply, dead=0.0, first_rise=0.0,
-        periods=WARM_UP + STEADY, tail_supply=0.0, tail_output=0.0):
+        periods=WARM_UP + STEADY):
     """Bursts from the output's state at time 0, with CLK rising at first_rise.
 
     charge(m) is the charge that one phase B lands on Ct from a magnitude
     m before it, and cycle_supply(m) what that cycle draws from VDD beyond
-    the parked current. A burst's tail is taken as a step at the rising
-    edge after pump_en falls, tail_output off Ct and tail_supply onto the
-    burst's supply charge. Each burst holds the falling edge where pump_en
-    rose and the magnitude there, its first phase B, cycle count, supply
-    charge, magnitude before its first step and deepest magnitude. The
-    burst that follows the last is returned as next, up to its first
-    phase B; or the settled cycle when the pump never stops.
+    the parked current. DET's edge charges go to the latest burst, so a
+    burst holds its own stop and the restart that ends its period; those
+    ahead of the first burst are dropped. Each burst holds the falling edge
+    where pump_en rose and the magnitude there, its first phase B, cycle
+    count, supply charge, magnitude before its first step and deepest
+    magnitude. The burst that follows the last is returned as next, up to
+    its first phase B; or the settled cycle when the pump never stops.
     """
     if not output.stop > output.start:
         raise BurstError(f"the stop threshold {output.stop:g} V is not beyond the start one "
@@ -178,21 +193,20 @@ def run(clock, output, ct, charge, cycle_supply, dead=0.0, first_rise=0.0,
     if not 0 <= dead < period / 2:
         raise BurstError(f"the dead time {dead:g} s does not fit half a period")
     bursts = []
-    enable = ending = False
+    enable = False
     time = 0.0
+
+    def advance(end):
+        nonlocal time
+        output.advance(time, end)
+        time = end
+        drawn = output.take()
+        if bursts:
+            bursts[-1]["charge"] += drawn
+
     for cycle in range(int(MAX_TIME * clock)):
         rise = first_rise + cycle * period
-        output.advance(time, rise)
-        time = rise
-
-        # tail of the burst that pump_en ended at the last falling edge
-        if ending:
-            bursts[-1]["charge"] += tail_supply
-            output.m -= tail_output / ct
-            ending = False
-
-        output.advance(time, rise + dead)
-        time = rise + dead
+        advance(rise + dead)
 
         # phase B
         if enable:
@@ -211,11 +225,9 @@ def run(clock, output, ct, charge, cycle_supply, dead=0.0, first_rise=0.0,
 
         # pump_en from DET at the falling edge
         fall = rise + period / 2
-        output.advance(time, fall)
-        time = fall
+        advance(fall)
         if output.det and not enable:
             bursts.append({"enable": fall, "enable_m": output.m, "cycles": 0, "charge": 0.0})
-        ending = enable and not output.det
         enable = output.det
     raise BurstError(f"no burst period within {MAX_TIME:g} s")
 
@@ -275,15 +287,34 @@ def deck_period(result, parked_supply, cwell, index=0):
 #------------------------------------------------------------
 # Burst mode at one corner
 #------------------------------------------------------------
+def capacitance(pump, vdd, middle):
+    """Well and total capacitance on VOUT at a magnitude in the band."""
+    cwell = float(pump.cwell(vdd + middle))
+    return cwell, pump.cout + cwell
+
+
+def parked_slope(pump, detector, parked, i_load):
+    """Fall of the parked magnitude in V/s at the middle of the band."""
+    vdd = pump.vdd0
+    middle = (detector["stop_ratio"] + detector["start_ratio"]) / 2 * vdd
+    return (i_load + detector["divider"] + parked["leak"]) / capacitance(pump, vdd, middle)[1]
+
+
 class Burst:
     """The continuous model at one corner with its detector and park.
 
     detector holds the thresholds as ratios of VDD, the delays from each
     crossing to its DET edge against the overdrive ("fall" for the stop
     threshold, "rise" for the restart one), the detector's supply and
-    divider currents. parked holds the supply current of the logic and
-    drivers with pump_en low and the leakage into VOUT and VNEG at the
-    middle of the band, and the tail of a burst in the park after it.
+    divider currents, and its supply charge at each edge ("fall" against
+    the overdrive, and "ramp" with the delay and charge of a restart on a
+    slow ramp). parked holds the supply current of the logic and drivers
+    with pump_en low and the leakage into VOUT and VNEG at the middle of
+    the band.
+
+    The restart takes the delay measured on the ramp at every load, since
+    the step delays put a restart on a slow ramp two to four times later
+    than the ramp itself does.
     """
 
     def __init__(self, pump, detector, parked):
@@ -293,12 +324,15 @@ class Burst:
         self.stop = detector["stop_ratio"] * self.vdd
         self.start = detector["start_ratio"] * self.vdd
         self.delay_stop = Delay(detector["delays"]["fall"])
-        self.delay_start = Delay(detector["delays"]["rise"])
+        self.delay_steps = Delay(detector["delays"]["rise"])
+        ramp = detector["charges"]["ramp"]
+        self.delay_start = Delay.constant(ramp["delay"])
+        self.ramp_slope = ramp["slope"]
+        self.q_stop = sorted(detector["charges"]["fall"])
+        self.q_start = ramp["charge"]
         self.i_div = detector["divider"]
         self.i_leak = parked["leak"]
         self.i_parked = parked["supply"] + detector["supply"]
-        self.q_tail_supply = parked["tail_supply"]
-        self.q_tail_output = parked["tail_output"]
 
         self.i_boundary = self.boundary()
         self.v_nl = self.phase_end(0.0)
@@ -308,8 +342,7 @@ class Burst:
         middle = (self.stop + self.start) / 2
         t_a, t_b = pump.conduction(self.vdd, middle, self.clock)
         self.dead = (1.0 / self.clock - t_a - t_b) / 2
-        self.cwell = float(pump.cwell(self.vdd + middle))
-        self.ct = pump.cout + self.cwell
+        self.cwell, self.ct = capacitance(pump, self.vdd, middle)
         self.i_static = pump.at(pump.leak_vdd, self.vdd, middle)
         running = (pump.vneg_current(self.vdd, middle, self.clock)
                    + pump.vdd_current(self.vdd, middle, self.clock))
@@ -348,14 +381,19 @@ class Burst:
         rise = (conductance * (self.v_nl - m) + drain) / (self.ct + conductance)
         return self.ct * rise, conductance * (self.v_nl - m - rise)
 
+    def stop_charge(self, overdrive):
+        """Supply charge of DET's fall, held beyond the overdrives measured."""
+        overdrives, charges = zip(*self.q_stop)
+        return float(np.interp(overdrive, overdrives, charges))
+
     def output(self, i_load, m, det):
         slope = (i_load + self.i_div + self.i_leak) / self.ct
-        return Output(m, slope, self.stop, self.start, self.delay_stop, self.delay_start, det)
+        return Output(m, slope, self.stop, self.start, self.delay_stop, self.delay_start, det,
+                      self.stop_charge, self.q_start)
 
     def bursts(self, output, first_rise=0.0, periods=WARM_UP + STEADY):
         return run(self.clock, output, self.ct, lambda m: self.step(m)[0],
-                   lambda m: self.step(m)[1] + self.q_o, self.dead, first_rise, periods,
-                   self.q_tail_supply, self.q_tail_output)
+                   lambda m: self.step(m)[1] + self.q_o, self.dead, first_rise, periods)
 
     def at(self, i_load):
         """Settled periods, from a start parked at the restart threshold on a rising edge."""
@@ -386,9 +424,10 @@ class Burst:
 
     def parameters(self):
         return {"stop": self.stop, "start": self.start,
-                "delay_stop": self.delay_stop.pairs, "delay_start": self.delay_start.pairs,
+                "delay_stop": self.delay_stop.pairs, "delay_steps": self.delay_steps.pairs,
+                "delay_start": self.delay_start.pairs[0][1], "ramp_slope": self.ramp_slope,
+                "q_stop": self.q_stop, "q_start": self.q_start,
                 "i_div": self.i_div, "i_leak": self.i_leak, "i_parked": self.i_parked,
                 "i_static": self.i_static, "v_nl": self.v_nl, "r_out": self.r_out,
                 "ct": self.ct, "cwell": self.cwell, "dead": self.dead, "q_o": self.q_o,
-                "q_tail_supply": self.q_tail_supply, "q_tail_output": self.q_tail_output,
                 "i_boundary": self.i_boundary, "clock": self.clock}

@@ -457,8 +457,6 @@ TOP_NETS = {"VDD": "vdd", "GND": "0", "CLK": "clk", "RST_N": "rst_n", "BURST": "
             "READY": "ready", "VOUT": "vout"}
 PARK_SETTLE = 3e-6
 PARK_PERIODS = 4
-TAIL_CYCLES = 2
-TAIL_WINDOW = 15e-6
 
 
 def parked_subckt(root, cells):
@@ -491,14 +489,11 @@ def parked_subckt(root, cells):
 
 
 def parked_deck(root, header, cells, vpark):
-    """Sequencer, drivers and core parked in RUN with CLK running, then one short burst.
+    """Sequencer, drivers and core parked in RUN with CLK running.
 
     BURST is high and every detector output is held low, so pump_en stays
     low. VOUT is held at vpark through vhold, whose current is the leakage
     into VOUT and VNEG, and the load's well diode is sensed on its own.
-    After the parked window DET is driven high for TAIL_CYCLES periods, and
-    the supply and vhold currents are integrated over TAIL_WINDOW from the
-    rising CLK edge after pump_en falls, where the burst deck's park begins.
     """
     root = Path(root).resolve()
     conditions = load_conditions(root)
@@ -506,37 +501,22 @@ def parked_deck(root, header, cells, vpark):
     unknown = [port for port in ports if port not in TOP_NETS]
     if unknown:
         raise MeasureError("ports of wilvane unknown to the parked deck: " + ", ".join(unknown))
-    det_net = dict(zip([port for port in subckt_ports(cells, "wv_det") if port not in DET_INPUTS],
-                       outputs)).get("DET")
-    if det_net is None:
-        raise MeasureError("wv_det has no port DET")
     state = root / "build/seq/wv_seq_burst.ic"
     if not state.is_file():
         raise MeasureError(f"no file {state}")
     includes = [_absolute_include(line, root / "netlist") for line in _lines(root / "netlist/wilvane.spice")
                 if re.match(r"^\.include\s", line.strip(), re.IGNORECASE)
                 and Path(line.split()[1]).stem not in CELLS]
-    period = conditions["period"]
     timing = (f"{conditions['delay']:g} {conditions['rise']:g} {conditions['fall']:g} "
-              f"{conditions['width']:g} {period:g}")
+              f"{conditions['width']:g} {conditions['period']:g}")
     start = PARK_SETTLE
-    stop = start + PARK_PERIODS * period
-    middle = start + PARK_PERIODS // 2 * period
-
-    # DET high across TAIL_CYCLES falling edges of CLK, a quarter period clear of each
-    first_fall = conditions["delay"] + conditions["rise"] / 2 + period / 2
-    falls = first_fall + period * -(-(stop + period / 2 - first_fall) // period)
-    det_on = falls - period * 3 / 4
-    det_off = det_on + TAIL_CYCLES * period
-    refilled = falls + TAIL_CYCLES * period + period / 2
-    end = refilled + TAIL_WINDOW
-    half = refilled + TAIL_WINDOW / 2
-
-    held = [f"rdo{index} {net}_h 0 1k" for index, net in enumerate(outputs) if net != det_net]
+    stop = start + PARK_PERIODS * conditions["period"]
+    middle = start + PARK_PERIODS // 2 * conditions["period"]
+    held = [f"rdo{index} {net}_h 0 1k" for index, net in enumerate(outputs)]
     instance = " ".join([TOP_NETS[port] for port in ports] + [f"{net}_h" for net in outputs])
     vneg = f"{vpark:.6g}"
     deck = [
-        "* Model parameters: logic and drivers parked, CLK running, then one burst",
+        "* Model parameters: logic and drivers parked, CLK running",
         f".include {header}",
         f".include {cells}",
         *includes,
@@ -554,9 +534,6 @@ def parked_deck(root, header, cells, vpark):
         "vbst   bst_s 0     {vdd}",
         "rbst   bst_s burst 1k",
         *held,
-        f"vdet   det_s 0     pwl(0 0 {det_on:g} 0 {det_on + 50e-9:g} {{vdd}} "
-        f"{det_off:g} {{vdd}} {det_off + 50e-9:g} 0)",
-        f"rdet   det_s {det_net}_h 1k",
         f"xdut   {instance}  model_parked",
         f"vhold  vout  0     {vneg}",
         "vwell  vout  vwl   0",
@@ -573,42 +550,26 @@ def parked_deck(root, header, cells, vpark):
         ".control",
         "set num_threads=1",
         "save i(vsup) i(vhold) i(vwell) v(xdut.pump_en) v(vsrc)",
-        f"tran 2n {end:g} 0 10n",
-        "",
-        "* parked",
+        f"tran 2n {stop:g} 0 10n",
         f"meas tran isup avg i(vsup) from={start:g} to={stop:g}",
         f"meas tran isup1 avg i(vsup) from={start:g} to={middle:g}",
         f"meas tran isup2 avg i(vsup) from={middle:g} to={stop:g}",
         f"meas tran ihold avg i(vhold) from={start:g} to={stop:g}",
         f"meas tran iwell avg i(vwell) from={start:g} to={stop:g}",
-        f"meas tran en_max max v(xdut.pump_en) from=0 to={stop:g}",
+        "meas tran en_max max v(xdut.pump_en)",
         "meas tran supply avg v(vsrc)",
-        "",
-        "* burst and the tail of the park after it",
-        f"meas tran en_burst max v(xdut.pump_en) from={stop:g} to={refilled - period / 4:g}",
-        f"meas tran en_after max v(xdut.pump_en) from={refilled - period / 4:g} to={end:g}",
-        f"meas tran qsup integ i(vsup) from={refilled:g} to={end:g}",
-        f"meas tran qsup1 integ i(vsup) from={refilled:g} to={half:g}",
-        f"meas tran qhold integ i(vhold) from={refilled:g} to={end:g}",
-        f"meas tran qhold1 integ i(vhold) from={refilled:g} to={half:g}",
-        "",
         "let parked_na = -isup * 1e9",
         "let parked_first_na = -isup1 * 1e9",
         "let parked_last_na = -isup2 * 1e9",
         "let leak_na = ihold * 1e9",
         "let well_na = -iwell * 1e9",
         "let pump_en_max = en_max / supply",
-        "let burst_en_max = en_burst / supply",
-        "let tail_en_max = en_after / supply",
-        "let tail_supply_pc = -qsup * 1e12",
-        "let tail_supply_first_pc = -qsup1 * 1e12",
-        "let tail_hold_pc = qhold * 1e12",
-        "let tail_hold_first_pc = qhold1 * 1e12",
-        f"let tail_us = {TAIL_WINDOW * 1e6:g}",
-        *[f'echo "{name} = $&{name}"' for name in (
-            "parked_na", "parked_first_na", "parked_last_na", "leak_na", "well_na", "pump_en_max",
-            "burst_en_max", "tail_en_max", "tail_supply_pc", "tail_supply_first_pc",
-            "tail_hold_pc", "tail_hold_first_pc", "tail_us")],
+        'echo "parked_na = $&parked_na"',
+        'echo "parked_first_na = $&parked_first_na"',
+        'echo "parked_last_na = $&parked_last_na"',
+        'echo "leak_na = $&leak_na"',
+        'echo "well_na = $&well_na"',
+        'echo "pump_en_max = $&pump_en_max"',
         ".endc",
         ".end",
         "",
@@ -629,36 +590,68 @@ DELAY_SETTLE = 6e-6
 DELAY_EDGE = 50e-9
 DELAY_HOLD = 10e-6
 
+# slow ramp through the restart threshold, as in a park
+RAMP_LEAD = 3e-6
+RAMP_AFTER = 6e-6
+RAMP_HOLD = 1e-6
 
-def delay_steps(stop, start, overdrives=DELAY_OVERDRIVES):
+# windows of the supply current's static levels
+QUIET = 1e-6
+
+
+def delay_steps(stop, start, overdrives=DELAY_OVERDRIVES, slope=None):
     """PWL points of VOUT and one record a step, thresholds as levels of VOUT.
 
     Each step is set up from the far side of the other threshold, so that
     DET starts in the state that the step ends, and then waits at the
-    margin before the threshold that it crosses.
+    margin before the threshold that it crosses. With a slope, in V/s, a
+    ramp through the restart threshold follows the steps. Each record
+    holds the windows in which the supply current is static before and
+    after DET's edge, and the time from which the edge's charge is taken.
     """
     points = [(0.0, start + DELAY_RESET)]
     steps = []
     time = 0.0
-    for edge, threshold, reset, sense in (("fall", stop, start + DELAY_RESET, -1),
+
+    def reset(level, before):
+        nonlocal time
+        time += DELAY_MOVE
+        points.append((time, level))
+        time += DELAY_RESET_HOLD
+        points.append((time, level))
+        time += DELAY_MOVE
+        points.append((time, before))
+        time += DELAY_SETTLE
+        points.append((time, before))
+
+    for edge, threshold, level, sense in (("fall", stop, start + DELAY_RESET, -1),
                                           ("rise", start, stop - DELAY_RESET, 1)):
         for overdrive in overdrives:
-            before = threshold - sense * DELAY_MARGIN
-            after = threshold + sense * overdrive
-            time += DELAY_MOVE
-            points.append((time, reset))
-            time += DELAY_RESET_HOLD
-            points.append((time, reset))
-            time += DELAY_MOVE
-            points.append((time, before))
-            time += DELAY_SETTLE
-            points.append((time, before))
+            reset(level, threshold - sense * DELAY_MARGIN)
+            end = time + DELAY_EDGE + DELAY_HOLD
             steps.append({"edge": edge, "threshold": threshold, "overdrive": overdrive,
-                          "from": time, "to": time + DELAY_EDGE + DELAY_HOLD})
+                          "from": time, "to": end, "before": (time - QUIET, time),
+                          "charge_from": time + DELAY_EDGE, "after": (end - QUIET, end)})
             time += DELAY_EDGE
-            points.append((time, after))
+            points.append((time, threshold + sense * overdrive))
             time += DELAY_HOLD
-            points.append((time, after))
+            points.append((time, threshold + sense * overdrive))
+
+    # the ramp's own current through the detector's capacitors is in both windows
+    if slope is not None:
+        if not slope > 0:
+            raise MeasureError(f"a ramp of VOUT needs a positive slope, not {slope:g} V/s")
+        reset(stop - DELAY_RESET, start - slope * RAMP_LEAD)
+        crossing = time + RAMP_LEAD
+        end = crossing + RAMP_AFTER
+        steps.append({"edge": "rise", "threshold": start, "slope": slope,
+                      "from": time, "to": end,
+                      "before": (crossing - 2 * QUIET, crossing - QUIET),
+                      "charge_from": crossing - QUIET, "after": (end - QUIET, end)})
+        time = end
+        points.append((time, start + slope * RAMP_AFTER))
+        time += RAMP_HOLD
+        points.append((time, start + slope * RAMP_AFTER))
     return points, steps
 
 
@@ -672,12 +665,15 @@ def detector_circuit(root):
     return lines[first:last]
 
 
-def delay_deck(root, header, cells, stop, start, table):
-    """wv_det alone, VOUT stepped in 50 ns to each overdrive past each threshold."""
-    points, steps = delay_steps(stop, start)
+def delay_deck(root, header, cells, stop, start, table, slope=None):
+    """wv_det alone, VOUT stepped in 50 ns to each overdrive past each threshold.
+
+    With a slope, VOUT then ramps through the restart threshold at it.
+    """
+    points, steps = delay_steps(stop, start, slope=slope)
     pwl = "\n".join(f"+ {time:.6g} {level:.6g}" for time, level in points)
     deck = [
-        "* Model parameters: detector delay against overdrive",
+        "* Model parameters: detector delay and supply charge against overdrive",
         f".include {header}",
         f".include {cells}",
         f".include {Path(root).resolve()}/netlist/wireloads.spice",
@@ -694,9 +690,9 @@ def delay_deck(root, header, cells, stop, start, table):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(vout) v(det) v(vdd)",
+        "save v(vout) v(det) v(vdd) i(vsup)",
         f"tran 5n {points[-1][0]:.6g} 0 20n",
-        f"wrdata {table} v(vout) v(det) v(vdd)",
+        f"wrdata {table} v(vout) v(det) v(vdd) i(vsup)",
         ".endc",
         ".end",
         "",

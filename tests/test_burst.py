@@ -8,9 +8,9 @@ import pytest
 
 from model import blocks, netlists
 from model.bench import burst_bench
-from model.burst import (Burst, BurstError, Delay, Output, deck_period, figures, ramp_delay,
-                         run)
-from model.measure import MeasureError, parse_figures
+from model.burst import (Burst, BurstError, Delay, Output, deck_period, figures, parked_slope,
+                         ramp_delay, run)
+from model.measure import MeasureError, crossings, parse_figures
 from model.pump import Pump
 from test_model import parameters
 
@@ -171,24 +171,31 @@ def test_the_burst_decks_period_from_its_start():
     assert point["supply"] == pytest.approx(16e-12 / 13e-6 + 0.3e-6, rel=1e-9)
 
 
-def test_a_bursts_tail_lands_at_the_rising_edge_after_pump_en_falls():
-    # The start of the burst deck's period above, with a tail of 3 pC from
-    # VDD and 2 pC out of the output. pump_en falls at 2 us, and at the
-    # rising edge at 2.5 us the output steps from 1.010 to 1.008 V. It is
-    # back at 1.000 V at 10.5 us, DET rises at 10.7 us and pump_en at
-    # 11 us, at 0.9995 V: a period of 10 us, 2 us shorter than without the
-    # tail. (16 pC + 3 pC + 0.5 pC of the well) / 10 us + 0.3 uA.
+def test_det_edges_charge_the_burst_that_they_end_and_restart():
+    # The burst deck's first period above, with 3 pC at each DET rise and
+    # at DET's fall 2 pC at 0.5 mV, 1 pC at 1.5 mV. The step at 1.5 us
+    # reaches 1.011 V and DET falls 0.2 us later at 1.0108 V, 0.8 mV past:
+    # 1.7 pC. DET rises at 12.7 us, ahead of the next burst at 13 us, so
+    # its 3 pC ends the first period as well.
+    # (16 pC + 1.7 pC + 3 pC + 0.5 pC of the well) / 12 us + 0.3 uA.
     output = Output(0.9995, 1e3, 1.010, 1.000, Delay.constant(0.2e-6),
-                    Delay.constant(0.2e-6), det=True)
+                    Delay.constant(0.2e-6), det=True,
+                    stop_charge=lambda overdrive: np.interp(overdrive, [0.5e-3, 1.5e-3],
+                                                            [2e-12, 1e-12]),
+                    start_charge=3e-12)
     result = run(CLOCK, output, CT, lambda m: 13e-12, lambda m: 16e-12, first_rise=0.5e-6,
-                 periods=1, tail_supply=3e-12, tail_output=2e-12)
+                 periods=1)
     point = deck_period(result, 0.3e-6, 0.5e-9)
-    assert result["next"]["enable"] == pytest.approx(11e-6, abs=1e-12)
-    assert result["bursts"][0]["charge"] == pytest.approx(19e-12, rel=1e-12)
-    assert point["period"] == pytest.approx(10e-6, rel=1e-9)
-    assert point["supply"] == pytest.approx(19.5e-12 / 10e-6 + 0.3e-6, rel=1e-9)
-    # the deepest output is the step's, since the tail comes after DET fell
-    assert point["deepest"] == pytest.approx(1.011, abs=1e-9)
+    assert result["next"]["enable"] == pytest.approx(13e-6, abs=1e-12)
+    assert result["bursts"][0]["charge"] == pytest.approx(20.7e-12, rel=1e-6)
+    assert point["period"] == pytest.approx(12e-6, rel=1e-9)
+    assert point["supply"] == pytest.approx(21.2e-12 / 12e-6 + 0.3e-6, rel=1e-6)
+
+    # a restart ahead of the first burst belongs to no period
+    output = Output(0.9999, 1e3, 1.010, 1.000, Delay.constant(0.2e-6),
+                    Delay.constant(0.2e-6), start_charge=3e-12)
+    result = run(CLOCK, output, CT, lambda m: 13e-12, lambda m: 16e-12, periods=1)
+    assert result["bursts"][0]["charge"] == pytest.approx(19e-12, rel=1e-9)
 
 
 def test_a_band_in_the_wrong_order_raises():
@@ -206,7 +213,10 @@ def test_a_park_with_no_drain_raises():
 #------------------------------------------------------------
 DETECTOR = {"stop_ratio": 0.93, "start_ratio": 0.918, "supply": 0.1e-6, "divider": 0.06e-6,
             "delays": {"fall": [(2e-3, 1.2e-6), (16e-3, 0.45e-6)],
-                       "rise": [(2e-3, 1.0e-6), (16e-3, 0.5e-6)]}}
+                       "rise": [(2e-3, 1.0e-6), (16e-3, 0.5e-6)]},
+            "charges": {"fall": [(2e-3, 2e-12), (16e-3, 1e-12)],
+                        "rise": [(2e-3, 1.5e-12), (16e-3, 0.5e-12)],
+                        "ramp": {"slope": 3e3, "delay": 0.5e-6, "charge": 2e-12}}}
 
 
 @pytest.fixture(scope="module")
@@ -215,8 +225,21 @@ def burst():
     # continuous model already holds, 0.15 uA.
     values = parameters(vneg_per_cycle=2e-12)
     values["leak_vdd"] = np.full((3, 4), 0.15e-6).tolist()
-    return Burst(Pump(values), DETECTOR, {"supply": 0.05e-6, "leak": 0.02e-6, "well": 0.0,
-                                          "tail_supply": 3e-12, "tail_output": 3e-12})
+    return Burst(Pump(values), DETECTOR, {"supply": 0.05e-6, "leak": 0.02e-6, "well": 0.0})
+
+
+def test_the_stop_charge_follows_the_overdrive_and_the_restart_the_ramp(burst):
+    assert burst.stop_charge(9e-3) == pytest.approx(1.5e-12)
+    assert burst.stop_charge(0.0) == pytest.approx(2e-12)
+    assert burst.stop_charge(40e-3) == pytest.approx(1e-12)
+    assert burst.q_start == 2e-12
+    assert burst.delay_start.at(1e-3) == burst.delay_start.at(20e-3) == pytest.approx(0.5e-6)
+
+
+def test_parked_slope_is_the_drain_on_ct(burst):
+    # 2 uA of load, 60 nA of divider and 20 nA of leakage
+    assert parked_slope(burst.pump, DETECTOR, {"leak": 0.02e-6}, 2e-6) == pytest.approx(
+        2.08e-6 / burst.ct, rel=1e-12)
 
 
 def test_boundary_load_puts_the_output_at_the_stop_threshold(burst):
@@ -294,15 +317,58 @@ def test_a_step_with_no_det_edge_raises():
         blocks.detector_delays(table, steps)
 
 
+def charge_table(delays, charges):
+    """A delay run's table with the supply's static levels and a pulse of charge at each edge.
+
+    The supply draws 100 nA with DET high, 160 nA with DET low and 40 nA
+    more while VOUT ramps, and each edge adds its charge over 1 us.
+    """
+    points, steps = netlists.delay_steps(-1.674, -1.652, overdrives=(8e-3,), slope=3e3)
+    time = np.arange(0.0, points[-1][0], 2e-9)
+    vout = np.interp(time, *zip(*points))
+    det = np.full_like(time, 1.8)
+    current = np.zeros_like(time)
+    for step, delay, charge in zip(steps, delays, charges):
+        falling = step["edge"] == "fall"
+        inside = (time >= step["from"] - 2e-6) & (time <= step["to"])
+        crossed = crossings(time, vout, step["threshold"], step["edge"])
+        crossing = crossed[crossed >= step["from"]][0]
+        edge = crossing + delay
+        high = (time < edge) == falling
+        det[inside] = np.where(high[inside], 1.8, 0.0)
+        pulse = (time >= edge) & (time < edge + 1e-6)
+        current[pulse] += charge / 1e-6
+    current += np.where(det > 0.9, 100e-9, 160e-9)
+    moving = np.gradient(vout, time) > 1e3
+    current[moving & (time > steps[-1]["from"])] += 40e-9
+    table = {"time": time, "v(vout)": vout, "v(det)": det, "v(vdd)": np.full_like(time, 1.8),
+             "i(vsup)": -current}
+    return table, steps
+
+
+def test_edge_charges_beyond_the_static_current():
+    table, steps = charge_table([0.3e-6, 0.3e-6, 0.4e-6], [2e-12, 1e-12, 3e-12])
+    values = blocks.edge_charges(table, steps)
+    assert values["fall"] == [(8e-3, pytest.approx(2e-12, rel=1e-2))]
+    assert values["rise"] == [(8e-3, pytest.approx(1e-12, rel=1e-2))]
+    assert values["ramp"]["slope"] == 3e3
+    assert values["ramp"]["delay"] == pytest.approx(0.4e-6, abs=5e-9)
+    assert values["ramp"]["charge"] == pytest.approx(3e-12, rel=1e-2)
+    # the ramp is not a step of the delay table
+    delays = blocks.detector_delays(table, steps)
+    assert [od for od, _ in delays["rise"]] == [8e-3]
+
+
+def test_a_run_without_its_ramp_raises():
+    table, steps = charge_table([0.3e-6, 0.3e-6, 0.4e-6], [2e-12, 1e-12, 3e-12])
+    with pytest.raises(MeasureError, match="no ramp"):
+        blocks.edge_charges(table, steps[:-1])
+
+
 def test_parked_figures():
     values = blocks.parked(parse_figures((CASES / "parked_log.txt").read_text()))
     assert values["supply"] == pytest.approx(625.996e-9)
     assert values["leak"] == pytest.approx(247.688e-9)
-    # over 15 us: 15 pC less 0.625996 uA x 15 us from VDD, 7.9 pC less
-    # 0.247688 uA x 15 us out of VOUT, and the supply's last 7.5 us
-    assert values["tail_supply"] == pytest.approx(5.61006e-12, rel=1e-6)
-    assert values["tail_output"] == pytest.approx(4.18468e-12, rel=1e-6)
-    assert values["tail_supply_late"] == pytest.approx(0.10503e-12, rel=1e-4)
 
 
 @pytest.mark.parametrize("name, reader, message", [
@@ -310,7 +376,6 @@ def test_parked_figures():
     ("parked_log_cut.txt", blocks.parked, "leak_na"),
     ("parked_log_enabled.txt", blocks.parked, "pump_en rose"),
     ("parked_log_unsettled.txt", blocks.parked, "not settled"),
-    ("parked_log_no_burst.txt", blocks.parked, "pump_en reached only"),
 ])
 def test_a_bad_block_run_raises(name, reader, message):
     with pytest.raises(MeasureError, match=message):
@@ -347,9 +412,25 @@ def test_delay_deck_steps_past_each_threshold(tmp_path):
                                       str(tmp_path / "delay.txt"))
     assert [step["edge"] for step in steps] == ["fall"] * 6 + ["rise"] * 6
     assert "xdut   vout   det    deep   vdd 0   wv_det" in text
-    assert f"wrdata {tmp_path / 'delay.txt'} v(vout) v(det) v(vdd)" in text
+    assert f"wrdata {tmp_path / 'delay.txt'} v(vout) v(det) v(vdd) i(vsup)" in text
     # 2 mV past the stop threshold, from 10 mV short of it
     assert "+ 3.205e-05 -1.664\n+ 3.21e-05 -1.676\n" in text
+
+
+def test_delay_deck_ramps_through_the_restart_threshold(tmp_path):
+    text, steps = netlists.delay_deck(ROOT, "header.spice", "cells.spice", -1.674, -1.652,
+                                      str(tmp_path / "delay.txt"), 4e3)
+    ramp = steps[-1]
+    assert len(steps) == 13 and ramp["slope"] == 4e3
+    # from 12 mV short of the threshold at 3 us before it, to 24 mV past
+    # it 6 us after, with the static windows on the ramp
+    assert ramp["to"] - ramp["from"] == pytest.approx(9e-6)
+    assert ramp["before"] == pytest.approx((ramp["from"] + 1e-6, ramp["from"] + 2e-6))
+    assert ramp["after"] == pytest.approx((ramp["to"] - 1e-6, ramp["to"]))
+    assert f"+ {ramp['from']:.6g} -1.664\n+ {ramp['to']:.6g} -1.628\n" in text
+    with pytest.raises(MeasureError, match="positive slope"):
+        netlists.delay_deck(ROOT, "header.spice", "cells.spice", -1.674, -1.652,
+                            str(tmp_path / "delay.txt"), 0.0)
 
 
 def test_burst_deck_conditions():

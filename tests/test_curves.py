@@ -72,8 +72,7 @@ def burst_runs(runs):
     from test_burst import DETECTOR
 
     burst = Burst(Pump(parameters(vneg_per_cycle=3e-12)), DETECTOR,
-                  {"supply": 0.2e-6, "leak": 0.01e-6, "well": 0.0, "tail_supply": 3e-12,
-                   "tail_output": 3e-12})
+                  {"supply": 0.2e-6, "leak": 0.01e-6, "well": 0.0})
     loads = [0.0, 2e-6, burst.i_boundary]
     for name in ("tt", "ss_cold", "ff_hot"):
         path = runs / name / "model_params.json"
