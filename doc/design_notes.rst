@@ -438,14 +438,74 @@ each, with no resume.
 
 In the first period of the burst bench the core drew a decaying current from VDD into VNEG
 after the burst, about 0.53 uA in the first microsecond and 0.08 uA 14 us later (burst bench
-at tt with each block's supply sensed apart). The parked deck of the model bench now runs one
-burst of two cycles after its parked window, with VOUT held at the middle of the band, and
-integrates the supply current and the current of the holding source over 15 us from the
+at tt with each block's supply sensed apart). The parked deck of the model bench was given
+one burst of two cycles after its parked window, with VOUT held at the middle of the band,
+and integrated the supply current and the current of the holding source over 15 us from the
 rising CLK edge after pump_en falls. The charge beyond the parked currents was 0.002 pC from
 VDD and none out of VOUT at tt, and -0.017 pC and -0.002 pC at ff_hot (model bench, commit
-3327469, schematic). The decaying current therefore belongs to the settling of the nodes that
-uic leaves at 0 V, not to each burst. Over the bench's later periods the IP's parked current
-at tt fell from 322 to 262 nA, and the model keeps the two terms with their measured values.
-The burst deck at ff_hot restarted 4.9 mV later than the model (|VOUT| of 1.8057 against
+3327469, schematic). The decaying current therefore belongs to the settling of the nodes
+that uic leaves at 0 V, not to each burst. The burst was taken out of the parked deck again,
+since it cost about 50 s of CPU a corner to measure a charge of zero. Over the bench's later
+periods the IP's parked current at tt fell from 322 to 262 nA, and the model keeps the two
+terms with their measured values.
+
+23 Detector charge at its edges
+-------------------------------
+
+The burst deck at ff_hot restarted 4.9 mV later than the model (-VOUT of 1.8057 against
 1.8106 V) and drew about 6.6 pC in the microsecond around each DET rise, which the model
-lacks (the bench's second and third periods at ff_hot, IP supply sensed apart).
+lacked (the bench's second and third periods at ff_hot, IP supply sensed apart). The charge
+is the detector's own, and it is largest where the comparator is fastest.
+
+The delay deck of the model bench now senses the detector's supply, and after its steps it
+ramps VOUT through the restart threshold at the parked slope that the model gives at 2 uA.
+Each edge's charge is the supply charge beyond the static current before the edge and the
+static current after it. For a step it is taken after the move of VOUT, and on the ramp both
+static levels hold the ramp's current through the divider's capacitors. The model adds the
+stop edge's charge at the overdrive where DET falls, and the ramp's charge at each restart,
+to the burst whose period they fall in.
+
+On the ramp DET rose 0.41, 0.31 and 0.42 us after the crossing at tt, ss_cold and ff_hot,
+where the step delays integrated along the same ramp gave 1.22, 1.35 and 1.02 us. The model
+therefore takes the ramp's delay for every restart, and at ff_hot DET now rises at a -VOUT
+of 1.8177 V in the model against 1.8175 V in the deck. The table below gives the edge
+figures and the burst deck's period 2 at 2 uA against the model (model bench, commit
+d8d1c06, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - parked slope at 2 uA (mV/us)
+     - 3.07
+     - 2.89
+     - 3.75
+   * - charge at DET's fall, 8 mV step (pC)
+     - 0.82
+     - 0.06
+     - 3.32
+   * - charge at DET's fall, 16 mV step (pC)
+     - 0.50
+     - 0.05
+     - 1.98
+   * - charge at DET's rise on the ramp (pC)
+     - 1.94
+     - 0.12
+     - 7.12
+   * - period, deck and model (us)
+     - 17, 17
+     - 20, 20
+     - 17, 18
+   * - supply current, deck and model (uA)
+     - 4.190, 4.186
+     - 4.182, 4.174
+     - 6.000, 5.443
+
+At ff_hot VOUT rises by about 2.9 mV at the falling CLK edge that ends each phase B, beyond
+the parked slope, so after the burst the deck's output is 4.0 mV shallower than the model's
+(1.8733 against 1.8773 V). Its park is therefore about 1 us shorter, and the deck draws
+102.0 pC in 17 us against 98.0 pC in 18 us for the model. The same step is 2.2 mV at tt and
+2.0 mV at ss_cold, where the periods agree.
