@@ -460,7 +460,9 @@ findings, merged where they overlap, are listed below with their dispositions.
        1.94 V) does not trip, and VOUT rises back at about 0.5 mV/us.
      - DEEP's point is -1.02 VDD, which closes that window at the nominal point and keeps
        0.033 VDD to the no-load output. The residual is the point's mismatch, about
-       0.005 VDD for one standard deviation at tt.
+       0.005 VDD for one standard deviation at tt. A burst ends at most at -0.949 VDD
+       (burst bench at 2 uA), shallower than that start, so no row on the deepest output
+       in bursts was added.
      - det_deep_ratio and det_deep_ratio_mismatch; fall bench case (c), a partial fall to
        1.77 V from -0.95 VDD
    * - E2

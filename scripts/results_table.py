@@ -20,6 +20,7 @@ SOURCES = {
     "startup":   "extracted core",
     "ramp":      "extracted core",
     "burst":     "extracted core",
+    "fall":      "extracted core",
     "det":       "detector schematic",
     "vneg_step": "schematic leaves",
     "deadtime":  "extracted core",
