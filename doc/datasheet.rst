@@ -249,9 +249,9 @@ bench, which started the comparator unbiased.
 
 One no-load period takes up to 32 minutes of CPU, so the no-load figures in CI come from the
 model in burst mode, and `make burst-noload` runs the transistor bench once a corner outside
-CI. The table below gives both. The no-load runs were made on commit ecb8c99 with the
-detector of this release (`signoff sim signoff/wilvane.toml burst --at iload=0 --at
-nperiod=1`, extracted core), the rest in the run of section 4.
+CI. The table below gives both. The no-load runs were made on commit 15a33b4, whose bench
+measured the first period as `--at nperiod=1` does now, with the detector of this release
+(`make burst-noload`, extracted core), the rest in the run of section 4.
 
 ===================================  ========  ========  ========
 Figure                               tt        ss_cold   ff_hot
@@ -323,7 +323,7 @@ Figure                                tt        ss_cold   ff_hot
 ====================================  ========  ========  ========
 
 Before DEEP, case (a) at ff_hot stayed below -1.98 V for more than 40 us after the fall
-(supply-fall bench on commit 03fcf91). Each burst-mode case parked before the fall and after
+(supply-fall bench on the netlists of commit 0191f36). Each burst-mode case parked before the fall and after
 it with one burst.
 
 7.4 Conditions of use in burst mode

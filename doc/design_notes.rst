@@ -415,7 +415,7 @@ parked current weighs more.
 
 The load's well diode ties VOUT to VDD. A fall of VDD from 1.98 to 1.62 V in 1 us took a
 parked VOUT from -1.942 to -2.162 V at ff_hot, and 40 us later it was still below -1.98 V
-with pump_en low (supply-fall bench, case a, before the change, commit 03fcf91), because
+with pump_en low (supply-fall bench, case a, on the netlists of commit 0191f36), because
 nothing but the divider and the leakage lifts a parked output.
 
 wv_det now has a second comparison, DEEP, on a tap of the same divider at 1.021/2.021 of its
