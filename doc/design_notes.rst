@@ -408,7 +408,8 @@ supply and the deck's vstart, and stops the run when none fits. With it, DET fal
 the burst runs three, three and two cycles (burst bench, extracted core, commit a19e8de). The
 no-load period at tt fell from 481 to 199 us and its supply current rose from 0.655 to
 0.799 uA, because each burst now ends after two cycles and the bursts come more often, so the
-parked current weighs more.
+parked current weighs more. With the 40 Mohm divider of note 21 the period at tt is 247 us and
+the supply current 0.717 uA (`make burst-noload`, commit 15a33b4).
 
 21 Supply fall while parked
 ---------------------------
