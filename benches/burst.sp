@@ -9,7 +9,7 @@
 .param iload   = 2u
 .param kstart  = 0.9165
 .param nperiod = 2
-.param tmax    = 52u
+.param tmax    = 44u
 .csparam iload_a  = {iload}
 .csparam nperiod_n = {nperiod}
 .csparam tmax_s   = {tmax}

@@ -13,7 +13,7 @@
 .param vend   = 1.62
 .param tpark  = 3u
 .param tafter = 12u
-.param tmax   = 30u
+.param tmax   = 26u
 .param tlead  = 50n
 .param tfall  = {tpark}
 .csparam burst_on = {burst}
