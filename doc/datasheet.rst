@@ -186,11 +186,11 @@ DET stays high, so the pump runs on every clock in both modes.
 Figure                          BURST low             BURST high
 ==============================  ====================  ==============================
 Pump clocked                    every cycle           while DET or DEEP is high
-Supply current, no load (uA)    NOLOAD_IDD            0.717 (transistors), MODEL_IDD_TT (model)
-Supply current, 2 uA (uA)       not run               BENCH2U_TT
-Supply current, 40 uA (uA)      51.70 at 1.62 V       51.70 at 1.62 V
+Supply current, no load (uA)    13.84                 0.717 (transistors), 0.475 (model)
+Supply current, 2 uA (uA)       not run               4.19
+Supply current, 40 uA (uA)      51.79 at 1.62 V       51.79 at 1.62 V
 Output at 40 uA, 1.62 V (V)     -1.392                -1.392
-Output ripple (mV)              RIPPLE_TT at 40 uA       RIPPLE2U_TT at 2 uA
+Output ripple (mV)              55.3 at 40 uA         58.5 at 2 uA
 ==============================  ====================  ==============================
 
 7.1 Thresholds
@@ -211,7 +211,7 @@ Hysteresis (mV)                   21.6      21.1      22.9
 Delay, 30 mV step (us)            0.439     0.554     0.375
 Delay, 40 mV/us ramp (us)         0.632     0.801     0.537
 DEEP's point, -VOUT/VDD           1.0201    1.0211    1.0201
-DEEP's delay, 15 mV at tap2 (us)  DEEPD_TT     DEEPD_SS     DEEPD_FF
+DEEP's delay, 15 mV at tap2 (us)  1.47      1.85      1.27
 Divider current (nA)              88        74        105
 Comparator current (nA)           75        46        111
 DEEP's comparator current (nA)    13.0      8.2       18.8
@@ -241,9 +241,10 @@ burst period, from the second burst start to the third, because the first carrie
 settling of nodes that uic starts at 0 V. It prints the supply current over that period, the
 shallowest and deepest VOUT, the peak-to-peak, the clock cycles in the burst, and the parked
 current and the charge per burst from the IP's own supply pin, without the load's well
-diode. In the model bench's burst runs at 2 uA, DET falls DET_EDGES after VOUT crosses the
-stop threshold of the detector bench at tt, ss_cold and ff_hot (scripts/det_edges.py on the
-run of section 4), as the detector's delay at the overdrive that each phase B step leaves.
+diode. In the model bench's burst runs at 2 uA, DET falls 0.47 to 1.14 us, 0.49 to 0.86 us
+and 0.31 to 0.66 us after VOUT crosses the stop threshold of the detector bench at tt, ss_cold
+and ff_hot (scripts/det_edges.py on the run of section 4), as the detector's delay at the
+overdrive that each phase B step leaves (section 7.1).
 The first version of section 7.2 put a 2 to 3 us delay down to the circuit. It came from the
 bench, which started the comparator unbiased.
 
@@ -265,20 +266,22 @@ No load, shallowest -VOUT/VDD        0.9144    0.9133    0.9144
 No load, deepest -VOUT/VDD           0.9426    0.9482    0.9458
 No load, ripple (mV)                 50.7      56.5      62.4
 No load, CPU of the run (s)          781       1936      393
-Model, no load, supply current (uA)  MODEL_IDD_TT     MODEL_IDD_SS     MODEL_IDD_FF
-Model, no load, burst period (us)    MODEL_T_TT     MODEL_T_SS     MODEL_T_FF
-2 uA, burst period (us)              B2_T_TT     B2_T_SS     B2_T_FF
-2 uA, supply current (uA)            B2_I_TT     B2_I_SS     B2_I_FF
-2 uA, model (uA)                     M2_I_TT     M2_I_SS     M2_I_FF
-2 uA, model against bench (%)        AG_TT     AG_SS     AG_FF
-2 uA, cycles a burst                 B2_C_TT     B2_C_SS     B2_C_FF
-2 uA, ripple (mV)                    B2_R_TT     B2_R_SS     B2_R_FF
+Model, no load, supply current (uA)  0.475     0.359     1.573
+Model, no load, burst period (us)    393       399       112
+2 uA, burst period (us)              17        20        17
+2 uA, supply current (uA)            4.190     4.182     6.000
+2 uA, model (uA)                     4.186     4.174     5.443
+2 uA, model against bench (%)        0.1       0.2       9.3
+2 uA, cycles a burst                 2         3         2
+2 uA, ripple (mV)                    58.5      60.2      71.6
 Ripple load (uA)                     17        13        20
 Ripple load, burst period (us)       9         9.6       8
 Ripple load, ripple (mV)             79.2      77.3      99.8
 ===================================  ========  ========  ========
 
-The model reproduces the bench's period at 2 uA within MODEL_AGREE_TEXT. At no load it gives a
+The model reproduces the bench's period at 2 uA within 0.2 % at tt and ss_cold and 9.3 % at ff_hot, where VOUT rises by about 2.9 mV at the
+falling CLK edge that ends each phase B and the model's park is 1 us longer (design notes,
+section 23). At no load it gives a
 lower supply current than the transistor runs (0.467 against 0.717 uA at tt), because the
 parked output in the whole circuit rises faster than the divider and the measured leakage
 account for (a 247 us period against the model's 395 us at tt), and the IP's parked current
@@ -379,7 +382,7 @@ ripple (section 4) is the disturbance that the wells see from the pump.
 ===============
 
 CI runs the model's measurement tests with pytest and then `signoff run` on both
-configurations. Six planted faults are applied to a copy of the project and must be caught,
+configurations. Seven planted faults are applied to a copy of the project and must be caught,
 as listed below.
 
 =============================  ========  ===========================================  ================
@@ -390,11 +393,13 @@ cfly_bottom_plate_decade       circuit   wv_cfly bottom-plate estimate 17.8 pF  
                                          for 1.78 pF, a parameter of the model
 det_compensation_swapped       circuit   wv_det compensation capacitors swapped        det_delay_us
                                          (12 units above the tap, 11 below)
+det_deep_tap_swapped           circuit   wv_det tap2 split from the wrong end of       det_deep_ratio
+                                         its segment, DEEP's point near -1.09 VDD
 layout_latch_gate              layout    drawn phase-B latch gate on the wrong net     LVS of wv_core
 seq_state_sync_reset           logic     state register reset synchronously           logic_bench and
                                                                                       logic_reset
 seq_pump_en_rising             logic     pump_en register on the rising edge of CLK    logic_bench
 =============================  ========  ===========================================  ================
 
-All six were caught in the run of section 4. The clean-clone CI run took 2102 s of wall time and
-12,322 s of CPU time on 8 cores.
+All seven were caught in the run of section 4. The clean-clone CI run took CI_WALL s of wall
+time and CI_CPU s of CPU time (user plus system) on 8 cores.

@@ -510,3 +510,20 @@ the parked slope, so after the burst the deck's output is 4.0 mV shallower than 
 (1.8733 against 1.8773 V). Its park is therefore about 1 us shorter, and the deck draws
 102.0 pC in 17 us against 98.0 pC in 18 us for the model. The same step is 2.2 mV at tt and
 2.0 mV at ss_cold, where the periods agree.
+
+24 CI time with burst mode and the supply fall
+----------------------------------------------
+
+With the supply-fall runs and the model's new block runs, a clean-clone CI run at commit
+ecb8c99, made while other simulations shared the machine, took 2237 s of wall time and
+11,771 s of CPU. Three cuts followed, each checked against the figures it touches.
+burst_load_vout_1v62 takes the continuous run at 1.62 V, through which DET stays high, which
+drops three load runs. The start-up run ends at 100 us with its settling taken over two 5 us
+windows. At 90 us the output at ss_cold still drifted by 5.4 mV a period, and at 100 us by
+0.54 mV, with vfinal -1.3665 V against -1.369 V at 120 us and the same t90. The load deck
+settles in 30 periods. Against 40 periods the output moved by 0.33 mV and the efficiency by
+0.15 points at ss_cold 1.62 V and ff_hot. A no-load deck of 20 periods was also tried, started
+at -0.986 VDD, and its supply current read 0.58 uA high at tt because the no-load output still
+drifted by 0.13 mV a period, so the no-load deck keeps 40 periods. The run at commit 59376a9
+then took 1580 s and 9,993 s, and ending the supply-fall runs 26 us after the fall and the
+2 uA burst run at 44 us took a little more off.

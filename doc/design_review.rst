@@ -377,14 +377,17 @@ another run.
        and bench start, and writes every node of the detector into build/det. Every
        whole-circuit deck that starts with uic includes its file, and a deck whose corner,
        supply or start has no case stops with an error.
-     - tests/test_det_ic.py; burst bench, DET 0.32 to 0.86 us after the crossing at 2 uA
-       (RUN_D1)
+     - tests/test_det_ic.py; the model bench's burst runs at 2 uA, where DET falls 0.31 to
+       1.14 us after the crossing, as the detector's delay at the step's overdrive
+       (scripts/det_edges.py on the CI run at commit CI_COMMIT)
    * - D2
      - major
      - burst_idd and burst_idd_tt were taken at 2 uA, where each cycle delivers about as
        much charge as it costs, so they measured light-load efficiency.
      - The model covers burst mode and gives the no-load figures in CI. The burst bench at
-       2 uA stays as the model's comparison point.
+       2 uA stays as the model's comparison point, within 9.3 % at every corner. The model
+       lies below the no-load transistor runs (0.475 against 0.717 uA at tt), and both meet
+       the rows.
      - model bench, burst_idd, burst_idd_tt, burst_model_agree
    * - D3
      - major
