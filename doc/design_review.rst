@@ -269,7 +269,7 @@ calculations from no run.
      - With uic the detector's tap starts at 0 V and its error decays over about 320 us,
        so in a deck with BURST high the detector trips where the deck started.
      - The load deck and the burst bench start the tap on its divider line.
-     - burst_load_vout_1v62 (the pump runs on every clock) and the burst bench
+     - superseded by D1, which starts every node of the detector at its operating point
    * - C2
      - major
      - The load deck's drift test never settles in bursts, and its two-period ripple
@@ -302,7 +302,7 @@ calculations from no run.
      - The clamp is kept, since it holds the supply ramp near 0.45 V. The datasheet's
        conditions of use ask for RST_N low before VDD falls and bound the fall of VDD
        while RST_N is high.
-     - none; hand calculation, no supply-step bench
+     - superseded by D4 and section 7: DEEP and the supply-fall bench
    * - C6
      - major
      - A resistor tail spreads the comparator current about 3 to 1 over the corners, so
