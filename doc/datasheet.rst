@@ -401,5 +401,5 @@ seq_state_sync_reset           logic     state register reset synchronously     
 seq_pump_en_rising             logic     pump_en register on the rising edge of CLK    logic_bench
 =============================  ========  ===========================================  ================
 
-All seven were caught in the run of section 4. The clean-clone CI run took CI_WALL s of wall
-time and CI_CPU s of CPU time (user plus system) on 8 cores.
+All seven were caught in the run of section 4. The clean-clone CI run took 1736 s of wall
+time and 10,361 s of CPU time (user plus system) on 8 cores (README, section 4).

@@ -525,5 +525,9 @@ settles in 30 periods. Against 40 periods the output moved by 0.33 mV and the ef
 0.15 points at ss_cold 1.62 V and ff_hot. A no-load deck of 20 periods was also tried, started
 at -0.986 VDD, and its supply current read 0.58 uA high at tt because the no-load output still
 drifted by 0.13 mV a period, so the no-load deck keeps 40 periods. The run at commit 59376a9
-then took 1580 s and 9,993 s, and ending the supply-fall runs 26 us after the fall and the
-2 uA burst run at 44 us took a little more off.
+then took 1580 s and 9,993 s. The run at commit 476413e, with the supply-fall runs ending
+26 us after the fall and the 2 uA burst run at 44 us, took 1736 s and 10,361 s, so two runs of
+nearly the same work differ by about 4 % and the CPU aim of 10,000 s is met in one of them.
+The next cuts are the starting points of the no-load and load runs, which need their own
+settling checks at every corner, and a planted fault aimed at a shorter bench than the
+no-load one.

@@ -379,7 +379,7 @@ another run.
        supply or start has no case stops with an error.
      - tests/test_det_ic.py; the model bench's burst runs at 2 uA, where DET falls 0.31 to
        1.14 us after the crossing, as the detector's delay at the step's overdrive
-       (scripts/det_edges.py on the CI run at commit CI_COMMIT)
+       (scripts/det_edges.py on the CI run at commit 476413e)
    * - D2
      - major
      - burst_idd and burst_idd_tt were taken at 2 uA, where each cycle delivers about as

@@ -32,7 +32,7 @@ The datasheet, doc/datasheet.rst, gives every row at each corner with its limit,
 the run that made it, the model's curves against load, supply and clock, the start-up
 waveform, burst mode, the layout and the conditions of use. The table below gives each row's
 worst figure over the corners that the row names, from the clean-clone CI run of `make test`
-at commit CI_COMMIT (`signoff run` on signoff/wilvane.toml and signoff/wv_core.toml, reports in
+at commit 476413e (`signoff run` on signoff/wilvane.toml and signoff/wv_core.toml, reports in
 build/signoff/NAME/report.json). The whole-circuit rows simulate the extracted core (wv_pump,
 wv_drvp, wv_drvn and wv_bulk as drawn, capacitance-only extraction), while the level shifters,
 the MIM arrays, the detector and the sequencer's kit cells stay schematic, as planned. signoff
@@ -212,12 +212,14 @@ The make targets are listed below.
 
 CI (`.ci/run`) installs what it uses and calls `make test` under /usr/bin/time, and prints
 its wall time and the CPU time (user plus system) of every process that make waits for.
-The clean-clone run behind the figures in section 1 (commit CI_COMMIT, with an empty HOME)
-took CI_WALL s of wall time and CI_CPU s of CPU time (CI_USER s user and CI_SYS s system)
-on a machine where `nproc` gave 8, with SIGNOFF OPEN for wilvane and SIGNOFF PASS for
-wv_core, inside the aims of 1,800 s and 10,000 s. The run before it, at commit 59376a9, took
-1580 s and 9,993 s. The time of a run varies by up to 40 % on this machine, so the CPU aim
-has little margin. The cuts that pay for the supply-fall runs and the model's new block runs
+The clean-clone run behind the figures in section 1 (commit 476413e, with an empty HOME)
+took 1736 s of wall time and 10,361 s of CPU time (10,284 s user and 77 s system) on a
+machine where `nproc` gave 8, with SIGNOFF OPEN for wilvane and SIGNOFF PASS for wv_core.
+The wall time is inside its aim of 1,800 s, and the CPU time is 361 s (3.6 %) above its aim
+of 10,000 s. The run before it, at commit 59376a9, whose benches ran a few microseconds
+longer, took 1580 s and 9,993 s, inside both aims, so the two runs differ by about 4 % in CPU
+time for the same work and the CPU aim is not met with any margin. A 2-core machine needs
+about 87 minutes for 10,361 s. The cuts that pay for the supply-fall runs and the model's new block runs
 are these. burst_load_vout_1v62 takes the continuous run at 1.62 V, which drops three load
 runs. The start-up run ends at 100 us, where the output at ss_cold drifts by 0.54 mV a period,
 and the load deck settles in 30 periods, within 0.33 mV and 0.15 points of efficiency of the
