@@ -361,14 +361,15 @@ not drawn.
   diode until the ramp clamp conducts, to 0.43 V at tt, 0.48 V at ss_cold and 0.37 V at
   ff_hot (ramp bench, extracted layout, the run of section 4). This is above the +0.2 V that
   the project's own row allows, and the row is recorded as out of reach.
-- RST_N must be low before VDD falls. With RST_N high the well diode carries VOUT down with
-  a falling supply to about -3 V (hand calculation), beyond what the ramp clamp's thin oxide
-  may see.
+- RST_N must be low before VDD falls below the supply range. With RST_N high the well diode
+  carries VOUT down with a supply falling to 0 V, to about -3 V (hand calculation), beyond what
+  the ramp clamp's thin oxide may see. Falls inside the supply range are restored in both
+  modes (section 7.3).
 - CLK must keep running while VOUT is in use, because a stopped pump lets the load discharge
   the wells in about 20 us. READY reports the sequence, not the level of VOUT.
 - CLK must have edges of about 2 ns, as in every bench. pump_en changes just after the falling
   edge, while the clock gate's input is still falling, and no timing run covers that path.
-- Burst mode has conditions of its own (section 7.3).
+- Burst mode has conditions of its own (section 7.4).
 
 10 Noise
 ========
