@@ -140,9 +140,9 @@ def element_nodes(line):
     return [word.lower() for word in words[1:1 + counts[kind]]]
 
 
-def subckt_nodes(text, name):
-    """Ports and inner nodes of one subcircuit."""
-    ports, nodes, inside = None, set(), False
+def subckt_lines(text, name):
+    """Ports of one subcircuit and the logical lines of its body."""
+    ports, body, inside = None, [], False
     for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
@@ -150,29 +150,32 @@ def subckt_nodes(text, name):
             inside = True
         elif inside and words[0].lower().startswith(".ends"):
             break
-        elif inside and not words[0].startswith("."):
-            nodes.update(element_nodes(line))
+        elif inside:
+            body.append(line)
     if ports is None:
         raise DetIcError(f"no .subckt {name}")
+    return ports, body
+
+
+def subckt_nodes(text, name):
+    """Ports and inner nodes of one subcircuit."""
+    ports, body = subckt_lines(text, name)
+    nodes = set()
+    for line in body:
+        if not line.startswith("."):
+            nodes.update(element_nodes(line))
     return ports, sorted(nodes - set(ports) - {"0"})
 
 
 def instance_nets(text, top, cell):
     """Instance name of the cell in the top subcircuit, its nets by port, and the top's ports."""
-    top_ports, found, inside = None, [], False
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == top:
-            top_ports = [word.lower() for word in bare_words(line)[2:]]
-            inside = True
-        elif inside and words[0].lower().startswith(".ends"):
-            break
-        elif inside and words[0][0].lower() == "x":
+    top_ports, body = subckt_lines(text, top)
+    found = []
+    for line in body:
+        if line[0].lower() == "x":
             names = bare_words(line)
             if names[-1].lower() == cell:
                 found.append((names[0].lower(), [net.lower() for net in names[1:-1]]))
-    if top_ports is None:
-        raise DetIcError(f"no .subckt {top}")
     if len(found) != 1:
         raise DetIcError(f"{top} holds {len(found)} instances of {cell}, expected exactly one")
     return found[0][0], found[0][1], top_ports
