@@ -229,7 +229,8 @@ benches/blocks/det_powerup.sp, outside CI). An unbiased DEEP can only run the pu
 
 The comparator's delay grows as the overdrive shrinks. The model bench steps VOUT to 1 to
 32 mV past each threshold, and at tt DET falls 2.16, 1.13, 0.50 and 0.33 us after steps to
-1, 4, 16 and 32 mV past the stop threshold (run of section 4).
+1, 4, 16 and 32 mV past the stop threshold (the model bench's delay deck on the detector
+schematic, run of section 4).
 
 7.2 Supply current against load
 -------------------------------

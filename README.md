@@ -108,11 +108,12 @@ parameters come from block runs at each corner, and the model bench compares the
 the burst bench at 2 uA on the extracted core (burst_model_agree). `make burst-noload` runs
 the no-load transistor bench outside CI, and its figures are recorded in the datasheet,
 section 7.2. They lie above the model's at no load (0.717 against 0.475 uA at tt, 2.57
-against 1.57 uA at ff_hot) and also meet every no-load row. burst_load_vout_1v62 is taken
+against 1.57 uA at ff_hot; transistor runs of `make burst-noload` at commit 15a33b4 on the
+extracted core, model in the CI run above) and also meet every no-load row. burst_load_vout_1v62 is taken
 from the continuous run at 1.62 V, through which DET stays high (burst_load_det_high), so with
 BURST high the pump would run on every clock just the same. A supply fall from 1.98 to
 1.62 V under a parked pump is caught by DEEP and VOUT is back above -1.98 V within 5.3 us at
-every corner. The two modes compare as below at tt (extracted core, the CI run above, and the
+every corner (supply-fall bench, extracted core, the CI run above). The two modes compare as below at tt (extracted core, the CI run above, and the
 no-load burst runs of `make burst-noload` named in the datasheet).
 
 | Figure                         | BURST low            | BURST high                  |
