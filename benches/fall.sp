@@ -122,6 +122,9 @@ end
 let parks = parked_before * parked_after
 let vout_min = vmin
 let drop_mv = (vout_start - vmin) * 1000
+
+* ramp clamp's oxide, gate on VOUT and drain on GND
+let clamp_oxide_v = -vmin
 let coupling = (vout_start - vmin) / (vdd_v - vend_v)
 let fall_start_us = t_fall * 1e6
 
@@ -154,6 +157,7 @@ end
 
 echo "vout_min = $&vout_min"
 echo "drop_mv = $&drop_mv"
+echo "clamp_oxide_v = $&clamp_oxide_v"
 echo "coupling = $&coupling"
 echo "fall_start_us = $&fall_start_us"
 echo "parked_before = $&parked_before"
