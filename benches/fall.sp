@@ -12,7 +12,7 @@
 .param kstart = 0.987
 .param vend   = 1.62
 .param tpark  = 3u
-.param tafter = 12u
+.param tafter = 8u
 .param tmax   = 26u
 .param tlead  = 50n
 .param tfall  = {tpark}
