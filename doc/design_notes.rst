@@ -147,8 +147,8 @@ The first design lets the hold gate follow the supply, but a thick device with i
 conducts only from about 0.7 V, and width buys about 75 mV a decade. The second uses a
 low-threshold device. Its coupled gate reaches only about 0.9 of VDD and stays below VOUT at
 the peak (tt: VOUT 0.479 V, gate 0.42 V). The third takes its gate from VOUT itself, so it has
-the highest drive with no new node. Its thin oxide sees the magnitude of VOUT, never more than
-1.98 V. It leaks 42 nA at ff_hot (block operating point, against 1.5 nA before) and left the
+the highest drive with no new node. Its thin oxide sees the magnitude of VOUT, which a fall of
+VDD inside its range takes beyond 1.98 V (section 25). It leaks 42 nA at ff_hot (block operating point, against 1.5 nA before) and left the
 no-load, load and tt start-up figures unchanged in schematic runs. Four times its width gains
 only 40 mV at ss_cold. Attempts 1 and 2 each put up to 3.96 V across a MIM capacitor.
 
@@ -531,3 +531,56 @@ nearly the same work differ by about 4 % and the CPU aim of 10,000 s is met in o
 The next cuts are the starting points of the no-load and load runs, which need their own
 settling checks at every corner, and a planted fault aimed at a shorter bench than the
 no-load one.
+
+25 Ramp clamp oxide in a supply fall
+------------------------------------
+
+The ramp clamp's gate, source and body sit on VOUT and its drain on GND, so its thin oxide
+sees the magnitude of VOUT. A fall of VDD from 1.98 to 1.62 V in 1 us carries VOUT through the
+well diode to -2.157 V in continuous mode and -2.214 V in burst mode at ss_cold (fall bench,
+`signoff sim` on the extracted core at commit 746ee1c), beyond the 1.98 V that the oxide may
+see. Section 9 had taken the settled no-load output, 25 mV inside 1.98 V at ff_hot, as the
+worst case. The fall bench now prints the clamp's oxide voltage, and two rows hold it to
+1.98 V in both modes at every corner, so the continuous case runs at tt and ss_cold as well.
+Its continuous runs end 8 us after the fall instead of 12 us, since VOUT is back above
+-1.98 V within 3.6 us at every corner.
+
+A clamp for the supply ramp needs about 280 uA at its peak (section 9). Three changes of
+wv_bulk were run on the schematic at ss_cold, and each was held against a ramp peak of at most
+0.527 V, a tenth above the row's listed 0.479 V. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Change
+     - Ramp peak (V)
+     - Thin oxide in the fall, continuous and burst (V)
+   * - landed
+     - nfet_01v8_lvt MOS diode, W = 400 um
+     - 0.478
+     - 2.157, 2.214 (extracted core)
+   * - 1
+     - nfet_g5v0d10v5 MOS diode, W = 400 um
+     - 0.668
+     - not run
+   * - 2
+     - nfet_01v8_lvt cascode below the clamp, gate on the detector divider's middle node
+     - 0.742
+     - not run
+   * - 3
+     - nfet_05v0_nvt cascode of 400 um below the clamp, gate on VOUT, body on the substrate
+     - 0.486
+     - 1.998, 2.010
+
+A DC sweep of the thick diode alone at ss_cold needs 0.676 V for 280 uA, against 0.482 V for
+the thin low-threshold one, and width buys about 75 mV a decade, so no thick diode of a
+drawable size meets the ramp bound. A cascode keeps the clamp's drain below GND in a fall
+only if its own gate follows VOUT in a ramp and stays within 1.98 V of GND in a fall. With a
+thin cascode gated from VOUT itself the ramp peak is 0.502 V, but the only node of the IP with
+both properties is inside the detector's 40 Mohm divider, which stood 0.34 V below VOUT at
+the ramp's peak. The cold native cascode barely conducts with its gate below its source, and
+its n+ on the substrate holds the clamp's drain within 0.21 V of GND, so the thin oxide still
+sees 2.0 V. Its own 5 V oxide sees the magnitude of VOUT, and it is not a g5v0d10v5 device.
+The landed clamp is kept, and both rows stay open as out of reach with these records.
+

@@ -302,7 +302,7 @@ calculations from no run.
      - The clamp is kept, since it holds the supply ramp near 0.45 V. The datasheet's
        conditions of use ask for RST_N low before VDD falls and bound the fall of VDD
        while RST_N is high.
-     - superseded by D4 and section 7: DEEP and the supply-fall bench
+     - F1
    * - C6
      - major
      - A resistor tail spreads the comparator current about 3 to 1 over the corners, so
@@ -526,3 +526,24 @@ findings, merged where they overlap, are listed below with their dispositions.
      - The planted fault det_deep_tap_swapped is aimed at the detector bench, and the fall
        runs stop 3 us after the pump parks again.
      - CI wall and CPU time in the README
+
+8 Findings After Landing
+------------------------
+
+The finding below came from a whole-circuit run after the supply-fall change had landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Disposition
+     - Covered by
+   * - F1
+     - minor
+     - VDD falling from 1.98 to 1.62 V in 1 us takes VOUT to -2.21 V across the ramp
+       clamp's thin oxide.
+     - Three recorded attempts failed, so the clamp stays, listed as a miss.
+     - fall_clamp_oxide_burst, fall_clamp_oxide_cont

@@ -38,8 +38,8 @@ C {lab_pin.sym} -320 -920 0 0 {name=l47 lab=VOUT}
 C {lab_pin.sym} -280 -920 0 1 {name=l48 lab=VOUT}
 T {W=400 nf=40: ramp peak 0.48 V at ss_cold, 42 nA at ff_hot, 4x the width gains 40 mV} -140 -990 0 0 0.2 0.2 {}
 T {Gate, source and body sit on VOUT in the hold p-well, so the diode
-conducts while VDD ramps, before any gate can drive the hold device,
-and its thin oxide never sees more than 1.98 V.} -140 -950 0 0 0.2 0.2 {}
+conducts while VDD ramps, before any gate can drive the hold device.
+Its thin oxide sees -VOUT, which a fall of VDD takes beyond 1.98 V.} -140 -950 0 0 0.2 0.2 {}
 T {weak path} 440 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 -480 0 0 {name=Rweak L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 -510 0 0 {name=l5 lab=VOUT}
