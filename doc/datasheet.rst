@@ -98,8 +98,9 @@ test run the RTL and the synthesised gate netlist in Icarus. The flow takes the 
 the kit's stock OpenROAD flow to a routed block and times it at the slow (ss, 1.60 V, -40 C and
 100 C) and fast (ff, 1.95 V, -40 C and 100 C) Liberty corners with a 5 % derate and CLK at
 250 ns. The ramp row is out of reach after three recorded attempts and stays on the list of
-open items (section 9), with the ramp clamp of wv_bulk drawn. The detector rows simulate
-wv_det alone from its schematic. The burst rows run the burst bench with BURST high, at 2 uA
+open items (section 9), with the ramp clamp of wv_bulk drawn. The two rows on the clamp's
+oxide in a supply fall came after that run and are given in section 7.3. The detector rows
+simulate wv_det alone from its schematic. The burst rows run the burst bench with BURST high, at 2 uA
 and at one load near each corner's boundary load (section 7), and the load deck with BURST
 high at 40 uA and 1.62 V. The dead-time rows belong to the drawn core's own configuration.
 
@@ -330,6 +331,21 @@ Before DEEP, case (a) at ff_hot stayed below -1.98 V for more than 40 us after t
 (supply-fall bench on the netlists of commit 0191f36). Each burst-mode case parked before the fall and after
 it with one burst.
 
+The ramp clamp's gate sits on VOUT and its drain on GND, so its thin oxide sees the deepest
+-VOUT of each case, against the 1.98 V that a thin oxide may see. The table below gives that
+voltage for cases (a) and (b) in the clean-clone CI run at commit 8575bf2 (extracted core),
+where case (b) runs at every corner for these rows. Both rows are out of reach after three
+recorded attempts, a thick-oxide clamp and two cascodes (Wilvane Design Notes, section 25),
+and stay on the list of open items.
+
+====================================  ========  ========  ========
+Figure                                tt        ss_cold   ff_hot
+====================================  ========  ========  ========
+(a) ramp clamp's oxide (V)            2.194     2.214     2.162
+(b) ramp clamp's oxide (V)            2.132     2.157     2.097
+(b) back above -1.98 V after (us)     2.66      3.62      2.59
+====================================  ========  ========  ========
+
 7.4 Conditions of use in burst mode
 -----------------------------------
 
@@ -358,14 +374,17 @@ not drawn.
 ===================
 
 - RST_N must be low while VDD ramps, because the sequencer has no power-on reset of its own.
-- During a supply ramp from 0 V in 10 us with RST_N low, VOUT rises with VDD through the well
-  diode until the ramp clamp conducts, to 0.43 V at tt, 0.48 V at ss_cold and 0.37 V at
-  ff_hot (ramp bench, extracted layout, the run of section 4). This is above the +0.2 V that
-  the project's own row allows, and the row is recorded as out of reach.
+- During a supply ramp with RST_N low, VOUT rises with VDD through the well diode until the
+  ramp clamp conducts. With a ramp from 0 V in 10 us it peaks at 0.43 V at tt, 0.48 V at
+  ss_cold and 0.37 V at ff_hot (ramp bench, extracted layout, the run of section 4), and a
+  faster ramp peaks higher. This is above the +0.2 V that the project's own row allows, and
+  the row is recorded as out of reach.
 - RST_N must be low before VDD falls below the supply range. With RST_N high the well diode
   carries VOUT down with a supply falling to 0 V, to about -3 V (hand calculation), beyond what
-  the ramp clamp's thin oxide may see. Falls inside the supply range are restored in both
-  modes (section 7.3).
+  the ramp clamp's thin oxide may see. VOUT is back above -1.98 V within 10 us of a fall inside
+  the supply range in both modes, but until then the clamp's thin oxide sees up to 2.214 V
+  (ss_cold, burst mode, section 7.3), above its 1.98 V. This is a listed miss, out of reach
+  after three recorded attempts.
 - CLK must keep running while VOUT is in use, because a stopped pump lets the load discharge
   the wells in about 20 us. READY reports the sequence, not the level of VOUT.
 - CLK must have edges of about 2 ns, as in every bench. pump_en changes just after the falling

@@ -59,6 +59,8 @@ this mix. Every row other than the burst rows is taken with BURST low.
 | efficiency_stretch   | >= 60 % (tt)       | 65.4 %       | tt              | extracted core    | load      | met          |
 | ripple_stretch       | <= 80 mV           | 59.4 mV      | ff_hot          | extracted core    | load      | met          |
 | ramp_vmax (own)      | <= 0.2 V           | 0.479 V      | ss_cold         | extracted core    | ramp      | out of reach |
+| fall_clamp_oxide_burst (own) | <= 1.98 V  | 2.214 V      | ss_cold         | extracted core    | fall      | out of reach |
+| fall_clamp_oxide_cont (own) | <= 1.98 V   | 2.157 V      | ss_cold         | extracted core    | fall      | out of reach |
 | vneg_step_flips (own)| 0                  | 0            | every corner    | schematic leaves  | vneg_step | met          |
 | det_stop_ratio (own) | 0.92 to 0.94 V/V   | 0.9292 V/V   | ss_cold         | detector schematic| det       | met          |
 | det_stop_ratio_mismatch (own) | 0.92 to 0.94, 10 samples | 0.9226 to 0.9366 | tt | detector schematic | det | met          |
@@ -102,6 +104,14 @@ as out of reach and stays in signoff/pending. The third attempt, a low-threshold
 from VOUT to GND in the hold device's p-well, is part of wv_bulk and drawn in the core, and
 the figure above is with it.
 
+The two rows on the ramp clamp's oxide are the project's own as well, and their figures come
+from the clean-clone CI run at commit 8575bf2 (section 4). The clamp's gate sits on VOUT and
+its drain on GND, so a fall of VDD from 1.98 to 1.62 V in 1 us puts the deepest -VOUT across
+its thin oxide for a few microseconds. Three recorded attempts in wv_bulk (doc/oxide_attempts/,
+schematic), a thick-oxide clamp and two cascodes below the thin one, either raised the ramp
+peak above 0.527 V or still left more than 1.98 V on the thin oxide. Both rows carry these
+records as out of reach and stay in signoff/pending.
+
 The burst rows are the project's own (section 3). One no-load burst period takes up to 32
 minutes of CPU on transistors, so the no-load rows take the model in burst mode, whose
 parameters come from block runs at each corner, and the model bench compares the model with
@@ -126,8 +136,11 @@ no-load burst runs of `make burst-noload` named in the datasheet).
 
 Conditions of use:
 
-- RST_N must be low while VDD ramps, and VOUT then peaks at up to +0.48 V (ss_cold, 10 us
-  ramp, extracted layout, the CI run above). RST_N must also be low before VDD falls.
+- RST_N must be low while VDD ramps. VOUT then peaks at up to +0.48 V with a 10 us ramp
+  (ss_cold, extracted layout, the CI run above), and higher with a faster ramp. RST_N must
+  also be low before VDD falls below its range.
+- A fall of VDD inside its range puts more than 1.98 V across the ramp clamp's thin oxide for
+  a few microseconds, as the clamp rows above give.
 - The clock must keep running while VOUT is in use.
 - For about 0.1 ms after VDD rises, DEEP's bias settles and DEEP may read high, which only
   runs the pump (det_powerup block bench, outside CI).
@@ -227,3 +240,14 @@ and the load deck settles in 30 periods, within 0.33 mV and 0.15 points of effic
 40-period run. The burst and supply-fall runs are one transient each, ended just past their
 last event. The three start-up runs start only once the first no-load and load runs have
 finished, in the order of the rows, and they set the wall time.
+
+The clean-clone run at commit 8575bf2 (empty HOME, `nproc` 8), which adds the ramp clamp's
+oxide rows and with them the continuous supply-fall runs at tt and ss_cold, ended with the same
+verdicts and took 3028 s of wall time and 18,534 s of CPU time (18,446 s user and 89 s
+system), over both aims. The host ran about 1.6 times slower that day. A `signoff sim` of the
+load bench at tt on the otherwise idle machine after that run took about 440 s of CPU a run
+(two runs side by side), against about 280 s a load run before, and each start-up run took
+about 1,800 s of wall time. Every row that both runs made gave the same figure.
+The two new supply-fall runs took 171 and 181 s of CPU in that run, and the continuous runs
+now end 8 us after the fall instead of 12 us. At that host speed a 2-core machine would need
+about 154 minutes, beyond the 120 minutes that CI has.
