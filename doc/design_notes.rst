@@ -573,13 +573,14 @@ wv_bulk were run on the schematic at ss_cold, and each was held against a ramp p
      - 0.486
      - 1.998, 2.010
 
-A DC sweep of the thick diode alone at ss_cold needs 0.676 V for 280 uA, against 0.482 V for
-the thin low-threshold one, and width buys about 75 mV a decade, so no thick diode of a
+A DC sweep of each diode alone in ngspice (kit models at ss and -40 C, W = 400 um, outside
+the project's benches) gives 0.676 V at 280 uA for the thick one against 0.482 V for the thin
+low-threshold one, and width buys about 75 mV a decade (section 9), so no thick diode of a
 drawable size meets the ramp bound. A cascode keeps the clamp's drain below GND in a fall
 only if its own gate follows VOUT in a ramp and stays within 1.98 V of GND in a fall. With a
-thin cascode gated from VOUT itself the ramp peak is 0.502 V, but the only node of the IP with
-both properties is inside the detector's 40 Mohm divider, which stood 0.34 V below VOUT at
-the ramp's peak. The cold native cascode barely conducts with its gate below its source, and
+thin cascode gated from VOUT itself the ramp peak is 0.502 V (ramp bench, schematic,
+ss_cold), but the only node of the IP with both properties is inside the detector's 40 Mohm
+divider, which stood 0.34 V below VOUT at the ramp's peak. The cold native cascode barely conducts with its gate below its source, and
 its n+ on the substrate holds the clamp's drain within 0.21 V of GND, so the thin oxide still
 sees 2.0 V. Its own 5 V oxide sees the magnitude of VOUT, and it is not a g5v0d10v5 device.
 The landed clamp is kept, and both rows stay open as out of reach with these records.
